@@ -1,0 +1,50 @@
+# diopcm
+
+CELLS := bias sense_amp osc slope_sum pwm_comp err_amp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/diopcm.toml
+SIGNOFF ?= signoff
+
+.PHONY: all build netlist rtl typical corners mismatch layout extract model logic check signoff test clean
+
+all: build
+
+build: netlist rtl
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $*
+
+rtl: build/rtl/pwm_logic.vvp
+
+build/rtl/pwm_logic.vvp: rtl/pwm_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Whole controller at the typical corner
+typical: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Every bench at every corner of its rows
+corners: build
+	$(SIGNOFF) sim $(CONFIG) sense_dc sense_step sense_loop osc osc_ref slope startup stage loop --samples 0
+
+# Sense offset over the mismatch samples
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) sense_offset
+
+layout extract model logic:
+	@echo "make $@: not built yet, see signoff/pending"
+	@false
+
+check:
+	tclsh tests/run.tcl
+
+signoff: build
+	tclsh scripts/signoff_all.tcl
+
+test: build check signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,54 @@
+# ngspice runs for command benches
+
+package require Tcl 8.6
+namespace eval spicerun {}
+
+# The header and netlist that signoff hands a command bench
+proc spicerun::inputs {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || ![file exists $env($name)]} {
+            error "spicerun: $name is not set or names no file; run this bench through signoff"
+        }
+    }
+    return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
+}
+
+# Write a deck around body and run ngspice on it in folder; returns the log text
+# Any error line, a failed measure or a non-zero exit raises an error.
+proc spicerun::run {folder name body} {
+    lassign [inputs] header netlist
+    set deck [file join $folder $name.spice]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle "* $name"
+    puts $handle ".include \"$header\""
+    puts $handle ".include \"$netlist\""
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    puts "spicerun: $name"
+    if {[catch {exec ngspice -b $deck >& $log} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "spicerun: ngspice did not run for $name: $message"
+        }
+    }
+    set text [read [set handle [open $log]]][close $handle]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector} $line]} {
+            error "spicerun: $name failed: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+# The value that ngspice printed as 'name = value'
+proc spicerun::value {text name} {
+    if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "spicerun: no value $name"
+    }
+    if {![string is double -strict $value]} {
+        error "spicerun: $name is not a number: $value"
+    }
+    return $value
+}
