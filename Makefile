@@ -3,6 +3,7 @@
 CELLS := bias sense_amp osc slope_sum pwm_comp err_amp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/diopcm.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
 .PHONY: all build netlist rtl typical corners mismatch layout extract model logic check signoff test clean
@@ -42,7 +43,7 @@ check:
 	tclsh tests/run.tcl
 
 signoff: build
-	tclsh scripts/signoff_all.tcl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: build check signoff
 

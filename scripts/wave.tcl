@@ -31,7 +31,8 @@ proc wave::read {path names} {
             error "wave: $path has a line of [llength $fields] fields where $width were expected: $line"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # Tcl takes nan as a double, so refuse it by name
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
                 error "wave: $path has a field that is no number: $field"
             }
         }

@@ -76,6 +76,7 @@ case cycles_duty {
 # Check that a missing or garbled file fails
 case_fails read_missing {wave::read [file join $::scratch none.txt] {a}} {no file}
 case_fails read_garbled {wave::read [scratch garbled.txt "0 1\n1 x\n"] {a}} {no number}
+case_fails read_nan {wave::read [scratch nan.txt "0 1\n1 nan\n"] {a}} {no number}
 case_fails read_short_line {wave::read [scratch short.txt "0 1 0 2\n1 1\n"] {a b}} {fields}
 case read_two_vectors {
     set columns [wave::read [scratch two.txt "0 1 0 5\n1 2 1 6\n"] {a b}]

@@ -1,0 +1,80 @@
+# Closed-loop regulation at 300 mA
+
+set root [pwd]
+source [file join $root scripts spicerun.tcl]
+source [file join $root scripts cycles.tcl]
+source [file join $root scripts trim.tcl]
+lassign [spicerun::inputs] header netlist folder
+
+# Trim the oscillator as production test would
+set code [trim::search $folder]
+puts "loop: trim code $code"
+
+# Starts with COMP clearly off its working level and VOUT a few percent off
+# Inductor current starts at 0.3 A: SW is held at VOUT + 0.3 A x 1.48 ohm
+# during the operating point, and released at the first step.
+set starts {
+    high {comp 1.5 vout 1.746}
+    low  {comp 0.3 vout 1.854}
+}
+set stop_us 70
+set cycles_kept 20
+
+foreach {name start} $starts {
+    set vout [dict get $start vout]
+    set sw [expr {$vout + 0.3 * 1.48}]
+    set body [string map [list @ROOT@ $root @TRIM@ [trim::ties $code] @SW@ $sw @VOUT@ $vout \
+                              @COMP@ [dict get $start comp] @STOP@ $stop_us @NAME@ $name] {
+.include "@ROOT@/spice/diopcm.spice"
+.include "@ROOT@/benches/stage.spice"
+
+* Input supply with its source resistance and input capacitor
+vsup sup 0 {vdd}
+rsup sup vinp 10m
+cinp vinp 0 10u
+rvin sup vin 10
+cvin vin 0 100n
+vlog log 0 {vdd18}
+rlog log vdd18 1
+cvdd18 vdd18 0 10n
+
+* Reference, clock and reset through their source resistance
+vref refs 0 0.808
+rref refs ref 1k
+vclk clks 0 pulse(0 {vdd18} 0 1n 1n 4n 10n)
+rclk clks clk 50
+rrst log rst_n 10k
+@TRIM@
+
+xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
+xstage hs_on vinp vin vdd18 0 sw snsp snsn stage
+xout sw out fb 0 stage_output
+
+.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@
+.control
+save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch
+tran 2n @STOP@u
+wrdata loop_@NAME@.txt v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)
+.endc
+}]
+    spicerun::run $folder loop_$name $body
+
+    # Judge only a settled loop
+    set data [wave::read [file join $folder loop_$name.txt] {clock gate current vout comp}]
+    set result [cycles::analyse [dict get $data x] [dict get $data clock] [dict get $data gate] \
+                    [dict get $data current] [dict get $data vout] [dict get $data comp] 0.8 $cycles_kept]
+    set vout_drift [dict get $result vout_drift]
+    set comp_drift [dict get $result comp_drift]
+    puts [format "loop: start %s, VOUT drift %.2f mV and COMP drift %.2f mV over the last %d cycles" \
+              $name [expr {$vout_drift * 1e3}] [expr {$comp_drift * 1e3}] $cycles_kept]
+    if {abs($vout_drift) > 0.005 || abs($comp_drift) > 0.02} {
+        puts stderr "loop: start $name has not settled after $stop_us us"
+        exit 1
+    }
+    foreach on_time [dict get $result on_times] {
+        puts [format "on_time_ns = %.2f" [expr {$on_time * 1e9}]]
+    }
+    puts [format "comp_v = %.4f" [dict get $result comp]]
+    puts [format "vout_v = %.4f" [dict get $result vout]]
+    puts [format "peak_step_pct = %.3f" [dict get $result peak_step_pct]]
+}
