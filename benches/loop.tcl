@@ -10,22 +10,39 @@ lassign [spicerun::inputs] header netlist folder
 set code [trim::search $folder]
 puts "loop: trim code $code"
 
-# Starts with COMP clearly off its working level and VOUT a few percent off
-# Inductor current starts at 0.3 A: SW is held at VOUT + 0.3 A x 1.48 ohm
-# during the operating point, and released at the first step.
-set starts {
-    high {comp 1.5 vout 1.746}
-    low  {comp 0.3 vout 1.854}
+# Choose the starting states
+# The inductor starts at 0.3 A: SW is held at VOUT + 0.3 A x 1.48 ohm during
+# the operating point with the low-side gate held off, so the release at the
+# first step is an ordinary dead time. COMP starts at mid-range in the
+# regulation run, and clearly off its working level in the recovery runs.
+set mode [lindex $argv 0]
+switch -- $mode {
+    regulation {
+        set starts {preset {comp 0.9 vout 1.8}}
+        set stop_us 30
+    }
+    recovery {
+        set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
+        set stop_us 60
+    }
+    default {
+        error "loop: give regulation or recovery"
+    }
 }
-set stop_us 70
 set cycles_kept 20
+
+# Inline the core, whose logic model is found through the project root
+set handle [open [file join $root spice diopcm.spice]]
+set core [string map [list {$ROOT} $root] [read $handle]]
+close $handle
 
 foreach {name start} $starts {
     set vout [dict get $start vout]
     set sw [expr {$vout + 0.3 * 1.48}]
-    set body [string map [list @ROOT@ $root @TRIM@ [trim::ties $code] @SW@ $sw @VOUT@ $vout \
-                              @COMP@ [dict get $start comp] @STOP@ $stop_us @NAME@ $name] {
-.include "@ROOT@/spice/diopcm.spice"
+    set data [file join $folder loop_$name.txt]
+    set body [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] @SW@ $sw @VOUT@ $vout \
+                              @COMP@ [dict get $start comp] @STOP@ $stop_us @DATA@ $data] {
+@CORE@
 .include "@ROOT@/benches/stage.spice"
 
 * Input supply with its source resistance and input capacitor
@@ -50,17 +67,17 @@ xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp d
 xstage hs_on vinp vin vdd18 0 sw snsp snsn stage
 xout sw out fb 0 stage_output
 
-.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@
+.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@ v(xstage.lg)=0 v(xstage.lg_drive)=0
 .control
 save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch
-tran 2n @STOP@u
-wrdata loop_@NAME@.txt v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)
+tran 5n @STOP@u
+wrdata @DATA@ v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)
 .endc
 }]
     spicerun::run $folder loop_$name $body
 
     # Judge only a settled loop
-    set data [wave::read [file join $folder loop_$name.txt] {clock gate current vout comp}]
+    set data [wave::read $data {clock gate current vout comp}]
     set result [cycles::analyse [dict get $data x] [dict get $data clock] [dict get $data gate] \
                     [dict get $data current] [dict get $data vout] [dict get $data comp] 0.8 $cycles_kept]
     set vout_drift [dict get $result vout_drift]

@@ -80,8 +80,14 @@ xdl ls_req ls_go vin gnd stage_rise_delay
 
 * High side gate is low when on
 xdrh hs_go hg_pre vin gnd stage_driver
-xhfin hg_pre hg vin gnd stage_inv wp=4000 wn=2000 np=80 nn=40
-xdrl ls_go lg vin gnd stage_driver
+xhfin hg_pre hg_drive vin gnd stage_inv wp=4000 wn=2000 np=80 nn=40
+xdrl ls_go lg_drive vin gnd stage_driver
+
+* Gate resistance of the switch arrays
+* SW couples into the gates through Cgd, and without it the coupled step
+* forward-biases the driver's drain junctions.
+rhg hg_drive hg 1
+rlg lg_drive lg 2
 
 * Main switches, sized for 40 mV at 0.45 A and VIN = 3.0 V at ss_hot
 xhs sw hg vinp vinp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120000 nf=2000 ad=17400 as=17417 pd=120580 ps=120701

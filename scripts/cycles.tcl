@@ -6,13 +6,17 @@ namespace eval cycles {}
 
 # Per-cycle peak, on-time and means over the last count cycles
 # clock marks cycle starts on its rising edges, gate is the switch command.
-# Returns a dict with vout, comp, peaks, on_times, peak_step_pct and drift.
+# Returns a dict with vout, comp, peaks, on_times, peak_step_pct and the
+# drift of VOUT and COMP from the first half of those cycles to the second.
 proc cycles::analyse {xs clock gate current vout comp threshold count} {
-    set edges [wave::crossings $xs $clock $threshold rise]
-    if {[llength $edges] < 2 * $count + 1} {
-        error "cycles: [llength $edges] clock edges, [expr {2 * $count + 1}] needed"
+    if {$count < 2 || $count % 2} {
+        error "cycles: the count of cycles must be even and at least 2"
     }
-    set edges [lrange $edges end-[expr {2 * $count}] end]
+    set edges [wave::crossings $xs $clock $threshold rise]
+    if {[llength $edges] < $count + 1} {
+        error "cycles: [llength $edges] clock edges, [expr {$count + 1}] needed"
+    }
+    set edges [lrange $edges end-$count end]
     set gate_rises [wave::crossings $xs $gate $threshold rise]
     set gate_falls [wave::crossings $xs $gate $threshold fall]
 
@@ -40,7 +44,7 @@ proc cycles::analyse {xs clock gate current vout comp threshold count} {
     }
 
     # Compare the two halves to judge drift
-    set middle [lindex $edges $count]
+    set middle [lindex $edges [expr {$count / 2}]]
     set first [lindex $edges 0]
     set last [lindex $edges end]
     set vout_early [wave::mean $xs $vout $first $middle]
@@ -48,7 +52,7 @@ proc cycles::analyse {xs clock gate current vout comp threshold count} {
     set comp_early [wave::mean $xs $comp $first $middle]
     set comp_late [wave::mean $xs $comp $middle $last]
 
-    set recent [lrange $peaks $count end]
+    set recent $peaks
     set mean_peak [expr {[tcl::mathop::+ {*}$recent] / double([llength $recent])}]
     if {$mean_peak <= 0} {
         error "cycles: the mean peak current is not positive"
@@ -58,9 +62,9 @@ proc cycles::analyse {xs clock gate current vout comp threshold count} {
         set step [expr {max($step, abs($next - $previous))}]
     }
     return [dict create \
-        vout $vout_late comp $comp_late \
+        vout [wave::mean $xs $vout $first $last] comp [wave::mean $xs $comp $first $last] \
         vout_drift [expr {$vout_late - $vout_early}] comp_drift [expr {$comp_late - $comp_early}] \
-        peaks $recent on_times [lrange $on_times $count end] \
+        peaks $recent on_times $on_times \
         peak_step_pct [expr {100.0 * $step / $mean_peak}]]
 }
 

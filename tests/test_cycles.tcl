@@ -58,8 +58,9 @@ case cycles_largest_step {near [dict get $single peak_step_pct] [expr {100 * 0.1
 # Check that a drifting output shows its drift with its sign
 lassign [record 45 0.4 {0.4} 1000.0] xs clock gate current vout comp
 set drifting [cycles::analyse $xs $clock $gate $current $vout $comp 0.9 20]
-case cycles_drift_sign {near [dict get $drifting vout_drift] 0.02 0.02}
+case cycles_drift_sign {near [dict get $drifting vout_drift] 0.01 0.02}
 
 # Check that too short a record fails
 lassign [record 10 0.4 {0.4}] xs clock gate current vout comp
+case_fails cycles_odd_count {cycles::analyse $xs $clock $gate $current $vout $comp 0.9 7} {even}
 case_fails cycles_too_short {cycles::analyse $xs $clock $gate $current $vout $comp 0.9 20} {clock edges}

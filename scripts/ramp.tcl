@@ -1,0 +1,88 @@
+# Compensation ramp rate
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+namespace eval ramp {
+    variable low 0.2
+    variable high 0.8
+}
+
+# Return the rising slope of ys in each whole ON-high interval that starts at or after from
+# ON rises at the UL crossing and falls at the UH crossing, so each interval
+# holds one charging ramp. Only its middle part, from low to high of its
+# length, is fitted, which keeps the summer's recovery from the discharge and
+# the comparator delay at UH out of the line.
+proc ramp::slopes {xs on ys level from} {
+    variable low
+    variable high
+    set rises [wave::crossings $xs $on $level rise]
+    set falls [wave::crossings $xs $on $level fall]
+    set found {}
+    foreach start $rises {
+        if {$start < $from} {
+            continue
+        }
+        set end ""
+        foreach fall $falls {
+            if {$fall > $start} {
+                set end $fall
+                break
+            }
+        }
+        if {$end eq ""} {
+            break
+        }
+        set first [expr {$start + $low * ($end - $start)}]
+        set last [expr {$start + $high * ($end - $start)}]
+
+        # Fit the samples inside the window
+        set times {}
+        set values {}
+        foreach x $xs y $ys {
+            if {$x >= $first && $x <= $last} {
+                lappend times $x
+                lappend values $y
+            }
+        }
+        if {[llength $times] < 5} {
+            error "ramp: [llength $times] samples in the ramp from $first to $last"
+        }
+        lappend found [lindex [wave::linefit $times $values] 0]
+    }
+    return $found
+}
+
+# Return the lowest of slopes, refusing fewer than least
+proc ramp::lowest {slopes least} {
+    if {[llength $slopes] < $least} {
+        error "ramp: [llength $slopes] whole ramps where $least were needed"
+    }
+    return [tcl::mathfunc::min {*}$slopes]
+}
+
+# Return a dict of the summed and bare ramp rates in V/us from a wrdata file of on, sum and ramp
+# rate and ramp_rate are the lowest over the whole ramps after from, and
+# rate_mean is the mean rate of the summed signal.
+proc ramp::measure {path level from {least 3}} {
+    set record [wave::read $path {on sum ramp}]
+    foreach name {on sum ramp} {
+        foreach value [dict get $record $name] {
+            if {$value != $value} {
+                error "ramp: $path holds a $name value that is not a number"
+            }
+        }
+    }
+    set xs [dict get $record x]
+    set on [dict get $record on]
+    set sums [slopes $xs $on [dict get $record sum] $level $from]
+    set ramps [slopes $xs $on [dict get $record ramp] $level $from]
+    set total 0.0
+    foreach slope $sums {
+        set total [expr {$total + $slope}]
+    }
+    return [dict create \
+        rate [expr {[lowest $sums $least] * 1e-6}] \
+        ramp_rate [expr {[lowest $ramps $least] * 1e-6}] \
+        rate_mean [expr {$total / [llength $sums] * 1e-6}] \
+        count [llength $sums]]
+}
