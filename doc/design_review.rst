@@ -56,3 +56,40 @@ finding below was worked as a concrete case, and the plan was fixed before any c
      - Loop and model runs would take CI past 30 minutes.
      - Short loop runs and a model compared against a short transistor run.
      - .ci/run prints its wall time
+   * - S1
+     - serious
+     - The PMOS source meant to carry the R4-side bias sits at SNSP, the highest rail, so it has 0 to 50 mV across it
+       and supplies nothing. The bias then flows in R4, and a simulation without the fix put the zero crossing at
+       20 mV (10 uA in 2 kohm).
+     - The PMOS source is gone. A resistor matched to R4 carries the pair bias in the SNSN leg, so the two bias drops
+       cancel. The R4-side device is the diode of the pair, and a PMOS sink with a VSG close to it feeds R3 directly,
+       which also removes the drain-voltage offset of the mirrors (doc/failures.rst).
+     - sense_dc (offset_mv and intercept), sense_offset over 30 samples
+   * - S2
+     - serious
+     - With a discharge that acts only on the UH crossing, C1 charged above UH at power-up or after a dip leaves the
+       oscillator stuck with ON low.
+     - The discharge is level-sensitive. It stays on while VRAMP is above UH and is released only after the UL
+       comparator has fallen.
+     - startup (osc_start_from_ramp, osc_start_from_charged)
+   * - S3
+     - moderate
+     - The loop only sinks, so a part with negative offset reads about zero at zero input, and an offset taken there
+       hides half of the distribution.
+     - offset_mv is the input-axis intercept of the line fitted over 5 to 40 mV, with its sign.
+     - tests/test_sense.tcl (known offsets of both signs), sense_offset
+   * - S4
+     - moderate
+     - A part with negative offset idles with its sink cut off, and the next step must first slew the sink's gate.
+       Without a standing current, a +4 mV offset part settled in 236 ns.
+     - A standing sink current of about 3.4 uA (6.7 mV of input) is kept, and cancelled at VSNR by a replica R3 that
+       carries a copy of it.
+     - sense_step (settle_neg_ns and settle_pos_ns, rows sense_settling_offset_negative and _positive)
+   * - S5
+     - serious
+     - A loop bench that presets COMP at its working level passes with a dead error amplifier, because the
+       compensation capacitors hold COMP.
+     - The regulation run starts COMP at mid-range (0.9 V) and the recovery runs at 1.5 V and 0.3 V with VOUT 3% off.
+       Every run judges the last 20 cycles only when VOUT and COMP drift by less than 5 mV and 20 mV between their
+       two halves, and fails otherwise.
+     - loop, loop_recovery (regulation_after_wrong_start), tests/test_cycles.tcl

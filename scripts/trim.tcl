@@ -8,6 +8,7 @@ namespace eval trim {
     variable codes 16
     variable settle 2.5e-6
     variable stop 9e-6
+    variable glitch 0.1
 }
 
 # Return the four trim bits of code, TRIM0 first
@@ -63,6 +64,7 @@ cmax max 0 20f
 
 # Return {period duty count} of a clock-like record over whole cycles that start after from
 proc trim::cycle_figures {xs ys level from {least 3}} {
+    variable glitch
     set whole {}
     foreach cycle [wave::cycles $xs $ys $level] {
         if {[lindex $cycle 0] >= $from} {
@@ -73,6 +75,18 @@ proc trim::cycle_figures {xs ys level from {least 3}} {
     if {$count < $least} {
         error "trim: $count whole cycles after $from where $least were needed"
     }
+
+    # Refuse a record with an extra or a missing edge, which a mean would hide
+    set periods [lsort -real [lmap cycle $whole {expr {[lindex $cycle 2] - [lindex $cycle 0]}}]]
+    set median [lindex $periods [expr {$count / 2}]]
+    foreach cycle $whole {
+        lassign $cycle start fall end
+        if {abs($end - $start - $median) > $glitch * $median} {
+            error [format "trim: the cycle at %.4f us lasts %.1f ns against a median of %.1f ns, so ON glitched" \
+                       [expr {$start * 1e6}] [expr {($end - $start) * 1e9}] [expr {$median * 1e9}]]
+        }
+    }
+
     set high 0.0
     foreach cycle $whole {
         lassign $cycle start fall end

@@ -23,7 +23,7 @@ proc osc_inputs {folder} {
     } {
         lappend lines ".include [file join $kit $name]"
     }
-    lappend lines ".option reltol=1e-4" ".temp 27" ".param vdd=5.0" ".param vdd18=1.8"
+    lappend lines ".temp 27" ".param vdd=5.0" ".param vdd18=1.8"
     set header [scratch osc/header.spice [join $lines \n]\n]
 
     set text ""

@@ -98,3 +98,14 @@ case_fails read_frequency_missing {trim::read_frequency [file join $cases osc_on
 case_fails read_frequency_text {trim::read_frequency [file join $cases osc_on_text.dat] 0.9} {no number}
 case_fails read_frequency_nan {trim::read_frequency [file join $cases osc_on_nan.dat] 0.9} {no number}
 case_fails read_frequency_stopped {trim::read_frequency [file join $cases osc_on_stopped.dat] 0.9} {whole cycles}
+
+# Refuse ON records with an extra or a missing pulse
+case_fails cycle_figures_extra_pulse {
+    set record [wave::read [file join $cases osc_on_glitch.dat] {on}]
+    trim::cycle_figures [dict get $record x] [dict get $record on] 0.9 2.5e-6
+} {cycle at 4\.898. us lasts 100\.0 ns .* ON glitched}
+case_fails cycle_figures_missing_pulse {
+    set record [wave::read [file join $cases osc_on_missing.dat] {on}]
+    trim::cycle_figures [dict get $record x] [dict get $record on] 0.9 2.5e-6
+} {lasts 2000\.0 ns .* ON glitched}
+case_fails read_frequency_extra_pulse {trim::read_frequency [file join $cases osc_on_glitch.dat] 0.9} {ON glitched}

@@ -123,7 +123,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 960 440 0 0 {name=RZ1 L=100 model=res_high
 C {devices/lab_pin.sym} 960 410 0 0 {name=l86 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l87 sig_type=std_logic lab=RZ}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l88 sig_type=std_logic lab=GND}
-T {Rz is two units, 200 kohm} 1000 370 0 0 0.2 0.2 {}
+T {Rz is two units, 200 kohm, and Cz four 5 pF units, a zero at 40 kHz above the lowest crossover, so the loop settles in a few us} 1000 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 660 0 0 {name=RZ2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l89 sig_type=std_logic lab=RZ}
 C {devices/lab_pin.sym} 960 690 0 0 {name=l90 sig_type=std_logic lab=NZ}
@@ -140,24 +140,6 @@ C {devices/lab_pin.sym} 1280 30 0 0 {name=l97 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 220 0 0 {name=CZ4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l98 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l99 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 440 0 0 {name=CZ5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 410 0 0 {name=l100 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1280 470 0 0 {name=l101 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 660 0 0 {name=CZ6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 630 0 0 {name=l102 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1280 690 0 0 {name=l103 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 880 0 0 {name=CZ7 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 850 0 0 {name=l104 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1280 910 0 0 {name=l105 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1100 0 0 {name=CZ8 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1070 0 0 {name=l106 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1280 1130 0 0 {name=l107 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CZ9 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l108 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l109 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 220 0 0 {name=CZ10 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 190 0 0 {name=l110 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 1600 250 0 0 {name=l111 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 440 0 0 {name=CP1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 410 0 0 {name=l112 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l113 sig_type=std_logic lab=GND}
