@@ -7,13 +7,12 @@ source [file join $root scripts trim.tcl]
 lassign [spicerun::inputs] header netlist folder
 
 # Trim the oscillator as production test would
-set code [trim::search $folder]
-puts "loop: trim code $code"
+set code [trim::for_corner $folder loop]
 
 # Choose the starting states
 # The inductor starts at 0.3 A: SW is held at VOUT + 0.3 A x 1.48 ohm during
-# the operating point with the low-side gate held off, so the release at the
-# first step is an ordinary dead time. COMP starts at mid-range in the
+# the operating point, with the stage's enable holding the low side off, so the
+# release at the first step is an ordinary dead time. COMP starts at mid-range in the
 # regulation run, and clearly off its working level in the recovery runs.
 set mode [lindex $argv 0]
 switch -- $mode {
@@ -60,14 +59,22 @@ vref refs 0 0.808
 rref refs ref 1k
 vclk clks 0 pulse(0 {vdd18} 0 1n 1n 4n 10n)
 rclk clks clk 50
-rrst log rst_n 10k
+vrst rsts 0 pwl(0 0 2n {vdd18})
+rrst rsts rst_n 1k
 @TRIM@
 
 xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
-xstage hs_on vinp vin vdd18 0 sw snsp snsn stage
+ven ens 0 pwl(0 0 2n {vdd})
+ren ens en 1k
+xstage hs_on en vinp vinp vdd18 0 sw snsp snsn stage
 xout sw out fb 0 stage_output
 
-.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@ v(xstage.lg)=0 v(xstage.lg_drive)=0
+.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@
+
+* Solve the operating point without analog and event alternations
+* The reset and the stage's enable hold the logic and the low side still at
+* that point, and the alternations did not converge at ss_hot and ff_cold.
+.option noopalter
 .control
 save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch
 tran 5n @STOP@u

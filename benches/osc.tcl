@@ -3,16 +3,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 
 lassign [spicerun::inputs] header netlist folder
-foreach name {SIGNOFF_VDD18 SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        error "osc: $name is not set; run this bench through signoff"
-    }
-}
 
 # Trim at 27 C and 5.0 V
-puts "osc: trimming at $env(SIGNOFF_CORNER) process and passives"
-set code [trim::search $folder]
-puts "osc: code $code chosen"
+set code [trim::for_corner $folder osc]
 
 # Run at the corner's own temperature and supply
 set data [file join $folder osc_corner.dat]

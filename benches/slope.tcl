@@ -4,29 +4,17 @@ source [file join $root scripts trim.tcl]
 source [file join $root scripts ramp.tcl]
 
 lassign [spicerun::inputs] header netlist folder
-foreach name {SIGNOFF_VDD18 SIGNOFF_CORNER SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        error "slope: $name is not set; run this bench through signoff"
-    }
-}
 
 # Trim at 27 C and 5.0 V
-puts "slope: trimming at $env(SIGNOFF_CORNER) process and passives"
-set code [trim::search $folder]
-puts "slope: code $code chosen"
+set code [trim::for_corner $folder slope]
 
 # Run at the corner's own temperature and supply
 set data [file join $folder slope_corner.dat]
 file delete $data
-set body [string map [list @TIES@ [trim::ties $code] @DATA@ $data] {
+set body [string map [list @SUPPLIES@ [trim::supplies] @TIES@ [trim::ties $code] @DATA@ $data] {
 
 * Supplies and reference through their source resistance
-vsupply vin_source 0 pwl(0 0 1u {vdd})
-rsupply vin_source vin 1
-vlogic vdd18_source 0 {vdd18}
-rlogic vdd18_source vdd18 10
-vreference ref_source 0 pwl(0 0 1u 0.808)
-rreference ref_source ref 1k
+@SUPPLIES@
 
 * Bias, with the error amplifier's input as a diode load
 xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea bias

@@ -61,9 +61,11 @@ x2 n1 out vin gnd stage_inv wp=2 wn=1
 .ends
 
 * Switches, drivers and sense rows
-* hs_on is a logic-rail input. VINP is the power input, SNSP its Kelvin tap at
-* the switch source, and SNSN the sense node that the 1:1000 rows drive.
-.subckt stage hs_on vinp vin vdd18 gnd sw snsp snsn
+* hs_on is a logic-rail input. en, at VIN level, holds the low side off while
+* low, so that a bench can start from a preset SW in a dead time. VINP is the
+* power input, SNSP its Kelvin tap at the switch source, and SNSN the sense node
+* that the 1:1000 rows drive.
+.subckt stage hs_on en vinp vin vdd18 gnd sw snsp snsn
 xls hs_on cmd vin vdd18 gnd stage_level
 
 * Break before make
@@ -81,7 +83,9 @@ xdl ls_req ls_go vin gnd stage_rise_delay
 * High side gate is low when on
 xdrh hs_go hg_pre vin gnd stage_driver
 xhfin hg_pre hg_drive vin gnd stage_inv wp=4000 wn=2000 np=80 nn=40
-xdrl ls_go lg_drive vin gnd stage_driver
+xlen ls_go en ls_run_b vin gnd stage_nand
+xlen2 ls_run_b ls_run vin gnd stage_inv
+xdrl ls_run lg_drive vin gnd stage_driver
 
 * Gate resistance of the switch arrays
 * SW couples into the gates through Cgd, and without it the coupled step

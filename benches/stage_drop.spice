@@ -9,7 +9,7 @@ cvin vin 0 100n
 vlog log 0 {vdd18}
 rhs log hs_on 1k
 
-xstage hs_on vinp vin log 0 sw snsp snsn stage
+xstage hs_on vin vinp vin log 0 sw snsp snsn stage
 
 * Switch current set by a load sink
 iload sw 0 0.45

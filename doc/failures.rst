@@ -10,3 +10,83 @@ The first bench stage stopped ngspice with "could not find a valid modelname" on
 switches. The kit bins g5v0d10v5 devices up to 100 um a finger, and those devices were written as one finger of 4 mm
 and more. Every wide device now has nf set so that a finger is at most 60 um, with the junction areas of that finger
 count.
+
+Sense amplifier: offset from drain-voltage mismatch
+---------------------------------------------------
+
+The planned loop (R4-side device as the common-gate stage, an NMOS sink and two 1:1 mirrors into R3) gave about 6 mV
+of systematic offset. A W/L 60/5 PMOS at 5 uA conducts 7.5% more at 4 V than at 1 V of source-drain voltage, and the
+two devices of the pair sat near 4 V and 1.2 V. The NMOS mirrors had the same fault, and cascodes do not fit at
+VIN = 3.0 V and ss_cold. The R4-side device is now the diode of the pair, and a PMOS sink whose VSG is close to the
+diode's feeds R3 directly, so both devices of the pair see about the same voltage and the mirrors are gone.
+
+Sense amplifier: bias in R4
+---------------------------
+
+With the matched PMOS source of the plan, which has no headroom at SNSP, the transfer crossed zero at 20 mV (10 uA in
+2 kohm). A resistor matched to R4 in the SNSN leg now carries the same bias, and the offset is below 1 mV.
+
+Sense amplifier: ringing local loop
+-----------------------------------
+
+The first loop overshot by 40% with 42 degrees of margin at 40 mV, because the pair's large gate capacitance put a
+second pole near the unity-gain frequency. The pair bias went to 10 uA and a 0.6 pF MIM capacitor from the loop node
+to VIN sets the dominant pole, giving 66 to 73 degrees at every corner. A narrower sink (W = 8) then lowered the offset
+but stretched settling to 120 to 160 ns, so the sink stayed at W = 24.
+
+Sense amplifier: late settling with negative offset
+---------------------------------------------------
+
+Without a standing current the sink turned off at idle in a part with +4 mV of offset inserted, and the next step
+settled in 236 ns. A standing current of about 3.4 uA, cancelled at VSNR, brought it to 85 ns.
+
+Oscillator: slow UH comparator and kickback
+-------------------------------------------
+
+The UH comparator first took 28 ns, because its first stage swung 5 uA into about 30 fF. The pair and mirror moved to
+L = 0.5 with a 20 uA tail, giving 9 ns. Each discharge then kicked UH up by 0.23 V through the pair's gate
+capacitance, recovering over about 100 ns, so 1 pF on UH and 0.5 pF on UL were added.
+
+Oscillator: short ON pulses after the discharge
+-----------------------------------------------
+
+The discharge one-shot released C1 by a stretch timer that raced the UL comparator's fall. The timer's source device
+kept feeding its node from charge stored on its own source after its gate had turned off, so with ngspice's default
+tolerance the release sometimes came before the UL comparator fell, and ON pulsed for 1.6 ns (27 of 40 runs over
+corners and tolerances). The trim search caught it as a frequency that fell from code 7 to code 8. The discharge and
+ON are now latches: the discharge is set-dominant and released only by the squared UL comparator output, and ON is
+set above UL and cleared only by the discharge. The latch nodes carry 50 to 100 fF MIM capacitors, because
+sub-nanosecond latch nodes flipped on the trapezoidal integrator's overshoot. The trim search now also fails on any
+cycle more than 10% off the median period.
+
+Summer: second input pair out of range
+--------------------------------------
+
+The first summer read a gain of 0.916 and stuck at ff_cold, because its second input pair saw VSNR minus a local
+replica's VSG, up to 0.4 V off. A servo now sets the follower current so that a replica equals VSNR, and the main
+loop keeps one pair. L = 8 current sources, followers with their drains a fixed step below their sources, a cascoded
+ramp mirror and 0.2 pF on the shared cascode gate brought the gains to within 0.5% of 1 and 0.75.
+
+Error amplifier: clamp levels and output resistance
+---------------------------------------------------
+
+The upper clamp first sat at 1.32 V instead of 1.73 V, because the lower replica's current leaked into a 1 uA string
+through mismatched mirrors. The string current rose five-fold with L = 8 replica sources. The output resistance then
+read 26 Mohm at ss_cold and ss_hot, because the PMOS cascode's drain leaked into a VIN-biased well (seen only with the
+PDK's ngbehavior=hsa). The cascodes now sit in their own n-wells with the bulk on the source, giving 170 to 300 Mohm.
+
+Loop: slow recovery with a 50 pF zero capacitor
+-----------------------------------------------
+
+With Cz = 50 pF the compensation zero sat at 16 kHz, and from COMP at mid-range the output at ss_hot was still 7%
+low after 30 us, too slow for a closed-loop run in CI. Cz is now 20 pF, so the zero sits at 40 kHz, above the lowest
+crossover of about 26 kHz, and the loop settles within about 30 us from every start that the benches use.
+
+Loop: no convergence at the first dead time
+-------------------------------------------
+
+The first closed-loop runs stopped with "timestep too small". The operating point held SW at its preset voltage while
+the low-side switch was on, so its release at the first step was a step of 2 V on a node with hundreds of picofarads,
+and later the low-side gate was pulled below ground through Cgd when SW fell in a dead time, forward-biasing the
+driver's drain junction. The operating point now holds the low-side gate off, so the release is an ordinary dead time,
+and the switch gates have 1 and 2 ohm of gate resistance.

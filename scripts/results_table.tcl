@@ -28,7 +28,7 @@ proc slurp {path} {
 set about_of [dict create]
 foreach config [glob -directory [file join $root signoff] *.toml] {
     foreach block [lrange [split [slurp $config] "\["] 1 end] {
-        if {[regexp {^\[spec\]\]} $block] && [regexp -line {^name = "([^"]+)"} $block -> name]} {
+        if {[regexp {^spec\]\]} $block] && [regexp -line {^name = "([^"]+)"} $block -> name]} {
             set about $name
             regexp -line {^about = "([^"]+)"} $block -> about
             dict set about_of $about $name
@@ -41,7 +41,8 @@ set netlist_of [dict create]
 set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
 foreach line [lrange $lines 1 end] {
     lassign [csv::split $line] row where value unit netlist
-    dict set netlist_of $row [expr {$netlist in {configured schematic} ? "transistors, schematic" : $netlist}]
+    # A bench with no cell of the IP (the bench stage) reads configured
+    dict set netlist_of $row [dict get {schematic "transistors, schematic" configured "transistors, bench stage only" layout "transistors, extracted"} $netlist]
 }
 
 # Add a source column to signoff's table

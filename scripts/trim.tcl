@@ -34,17 +34,24 @@ proc trim::ties {code {prefix trim} {rail vdd18}} {
     return [join $lines \n]
 }
 
-# Return the oscillator's own bench around the bias and osc cells at a code
-# VRAMP carries 100 fF for the slope summer's input and ON, MAX 20 fF each for
-# the logic's inputs, all estimates until those blocks are drawn.
-proc trim::fixture {code} {
-    return [string map [list @TIES@ [ties $code]] {
+# Return the supply, logic rail and reference sources, each through its source resistance
+proc trim::supplies {} {
+    return {
 vsupply vin_source 0 pwl(0 0 1u {vdd})
 rsupply vin_source vin 1
 vlogic vdd18_source 0 {vdd18}
 rlogic vdd18_source vdd18 10
 vreference ref_source 0 pwl(0 0 1u 0.808)
 rreference ref_source ref 1k
+}
+}
+
+# Return the oscillator's own bench around the bias and osc cells at a code
+# VRAMP carries 100 fF for the slope summer's input and ON, MAX 20 fF each for
+# the logic's inputs, all estimates until those blocks are drawn.
+proc trim::fixture {code} {
+    return [string map [list @SUPPLIES@ [supplies] @TIES@ [ties $code]] {
+@SUPPLIES@
 xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea bias
 .subckt trim_block_input vin ib
 xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
@@ -181,6 +188,20 @@ proc trim::measured {measure code foundName} {
         dict set found $code $value
     }
     return [dict get $found $code]
+}
+
+# Trim for a bench run through signoff, reporting progress under its name
+proc trim::for_corner {folder bench} {
+    global env
+    foreach name {SIGNOFF_VDD18 SIGNOFF_CORNER SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            error "$bench: $name is not set; run this bench through signoff"
+        }
+    }
+    puts "$bench: trimming at $env(SIGNOFF_CORNER) process and passives"
+    set code [search $folder]
+    puts "$bench: code $code chosen"
+    return $code
 }
 
 # Return the code nearest 1.0 MHz for the header and netlist that signoff gave
