@@ -10,10 +10,8 @@ lassign [spicerun::inputs] header netlist folder
 set code [trim::for_corner $folder loop]
 
 # Choose the starting states
-# The inductor starts at 0.3 A: SW is held at VOUT + 0.3 A x 1.48 ohm during
-# the operating point, with the stage's enable holding the low side off, so the
-# release at the first step is an ordinary dead time. COMP starts at mid-range in the
-# regulation run, and clearly off its working level in the recovery runs.
+# COMP starts at mid-range in the regulation run, and clearly off its working
+# level in the recovery runs. The inductor starts at 0.3 A in every run.
 set mode [lindex $argv 0]
 switch -- $mode {
     regulation {
@@ -35,21 +33,23 @@ set handle [open [file join $root spice diopcm.spice]]
 set core [string map [list {$ROOT} $root] [read $handle]]
 close $handle
 
-foreach {name start} $starts {
-    set vout [dict get $start vout]
-    set sw [expr {$vout + 0.3 * 1.48}]
-    set data [file join $folder loop_$name.txt]
-    set body [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] @SW@ $sw @VOUT@ $vout \
-                              @COMP@ [dict get $start comp] @STOP@ $stop_us @DATA@ $data] {
+# Write the circuit with its reset, enable and run commands
+proc circuit {reset enable commands} {
+    global root core code
+    return [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] \
+                            @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
 @CORE@
 .include "@ROOT@/benches/stage.spice"
 
 * Input supply with its source resistance and input capacitor
+* The controller and the drivers each take VIN through their own filter.
 vsup sup 0 {vdd}
 rsup sup vinp 10m
 cinp vinp 0 10u
 rvin sup vin 10
 cvin vin 0 100n
+rdrv sup vdrv 0.2
+cdrv vdrv 0 1u
 vlog log 0 {vdd18}
 rlog log vdd18 1
 cvdd18 vdd18 0 10n
@@ -59,29 +59,42 @@ vref refs 0 0.808
 rref refs ref 1k
 vclk clks 0 pulse(0 {vdd18} 0 1n 1n 4n 10n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 2n {vdd18})
+vrst rsts 0 @RESET@
 rrst rsts rst_n 1k
 @TRIM@
 
 xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
-ven ens 0 pwl(0 0 2n {vdd})
+ven ens 0 @ENABLE@
 ren ens en 1k
-xstage hs_on en vinp vinp vdd18 0 sw snsp snsn stage
-xout sw out fb 0 stage_output
-
-.ic v(sw)=@SW@ v(out)=@VOUT@ v(comp)=@COMP@
-
-* Solve the operating point without analog and event alternations
-* The reset and the stage's enable hold the logic and the low side still at
-* that point, and the alternations did not converge at ss_hot and ff_cold.
-.option noopalter
-.control
-save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch
-tran 5n @STOP@u
-wrdata @DATA@ v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)
-.endc
+xstage hs_on en vinp vdrv vdd18 0 sw snsp snsn stage
+xout sw out fb 0 stage_output il0=0.3
+@COMMANDS@
 }]
-    spicerun::run $folder loop_$name $body
+}
+
+# Power the controller up idle, with the logic in reset and the stage off
+# The whole circuit has no operating point that ngspice finds at every corner,
+# so the runs start from this idle state rather than from an operating point.
+set idle [file join $folder loop_idle.ic]
+spicerun::run $folder loop_idle [circuit 0 0 [join [list \
+    ".control" "tran 5n 4u uic" "wrnodev $idle" ".endc"] \n]]
+
+foreach {name start} $starts {
+    set vout [dict get $start vout]
+    set comp [dict get $start comp]
+    set data [file join $folder loop_$name.txt]
+
+    # Start from the idle state with the preset output, inductor and COMP
+    # Cz's node takes COMP's preset too, so that COMP holds it.
+    set commands [join [list \
+        ".include \"$idle\"" \
+        ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$comp" \
+        ".control" \
+        "save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch" \
+        "tran 5n ${stop_us}u uic" \
+        "wrdata $data v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)" \
+        ".endc"] \n]
+    spicerun::run $folder loop_$name [circuit {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands]
 
     # Judge only a settled loop
     set data [wave::read $data {clock gate current vout comp}]
