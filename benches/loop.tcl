@@ -20,7 +20,7 @@ switch -- $mode {
     }
     recovery {
         set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
-        set stop_us 45
+        set stop_us 60
     }
     default {
         error "loop: give regulation or recovery"

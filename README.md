@@ -41,7 +41,20 @@ limits in signoff/diopcm.limits.toml.
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
 
 `make corners` and `make mismatch` run the same benches across process, supply and temperature and over 30 mismatch
-samples. `make layout`, `make extract`, `make model` and `make logic` are not built yet, and signoff/pending lists them.
+samples. `make layout`, `make extract`, `make model` and `make logic` are not built yet, and signoff/pending lists them
+with every other open item.
+
+## The closed-loop benches
+
+The loop bench trims the oscillator first, at the corner's process and passives but at 27 C and VIN = 5.0 V, as
+production test would. It then powers the controller up idle for 4 us with the logic in reset and the stage disabled,
+and starts every run from that state with the inductor at 0.3 A, VOUT preset and COMP preset, because the whole circuit
+has no operating point that ngspice finds at every corner. The regulation run starts COMP at mid-range (0.9 V), and the
+recovery runs start it at 1.5 V and 0.3 V with VOUT 3% off. A regulation run lasts 45 us and a recovery run 60 us,
+and each is judged over its last 20 cycles,
+only if VOUT and COMP moved by less than 5 mV and 20 mV from the first half of those cycles to the second.
+The bench prints the on-time of each of those cycles, COMP, VOUT and the largest cycle-to-cycle step of the peak
+inductor current.
 
 ## Files
 
