@@ -90,3 +90,11 @@ the low-side switch was on, so its release at the first step was a step of 2 V o
 and later the low-side gate was pulled below ground through Cgd when SW fell in a dead time, forward-biasing the
 driver's drain junction. The operating point now holds the low-side gate off, so the release is an ordinary dead time,
 and the switch gates have 1 and 2 ohm of gate resistance.
+
+Loop: slow wander after a low COMP start at ss_hot
+--------------------------------------------------
+
+From COMP at 0.3 V and VOUT 3% high at ss_hot, the output falls to 1.26 V, is back near 1.80 V after about 30 us, and
+then still wanders by about 6 mV with a period of roughly 12 us. The recovery run's settling check rejects it at 60 us,
+so the row regulation_after_wrong_start stays open there. The cause is not found yet. The voltage loop's phase margin
+at ss_hot, which the model is to give, is the first thing to look at.
