@@ -65,13 +65,6 @@ proc ramp::lowest {slopes least} {
 # rate_mean is the mean rate of the summed signal.
 proc ramp::measure {path level from {least 3}} {
     set record [wave::read $path {on sum ramp}]
-    foreach name {on sum ramp} {
-        foreach value [dict get $record $name] {
-            if {$value != $value} {
-                error "ramp: $path holds a $name value that is not a number"
-            }
-        }
-    }
     set xs [dict get $record x]
     set on [dict get $record on]
     set sums [slopes $xs $on [dict get $record sum] $level $from]

@@ -43,7 +43,7 @@ case ramp_lowest_either_order {
 # Inputs that must be refused
 case_fails ramp_too_few {ramp::measure [ramp_case short] 0.9 1e-6 5} {2 whole ramps where 5}
 case_fails ramp_missing {ramp::measure [ramp_case absent] 0.9 1e-6 5} {no file}
-case_fails ramp_nan {ramp::measure [ramp_case nan] 0.9 0 1} {no number|not a number}
+case_fails ramp_nan {ramp::measure [ramp_case nan] 0.9 0 1} {no number}
 case_fails ramp_text {ramp::measure [ramp_case text] 0.9 0 1} {no number}
 case_fails ramp_columns {ramp::measure [ramp_case columns] 0.9 0 1} {fields}
 case_fails ramp_no_edges {ramp::measure [ramp_case sawtooth] 2.5 0 1} {0 whole ramps}
