@@ -84,13 +84,9 @@ T {common gate, matched to M1} 820 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l54 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l55 sig_type=std_logic lab=R3T}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l56 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l56 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l57 sig_type=std_logic lab=VIN}
 T {sink into R3, VSG near M1 so that M2 sees M1's VSD} 1080 -70 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 1300 0 0 0 {name=Vloop value=0 savecurrent=false}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l59 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l60 sig_type=std_logic lab=D2}
-T {loop probe point, 0 V} 1320 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l61 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l62 sig_type=std_logic lab=VIN}
