@@ -35,14 +35,28 @@ corners: build
 mismatch: build
 	$(SIGNOFF) sim $(CONFIG) sense_offset
 
-layout extract model logic:
+# Sense amplifier layout, drawn by Magic from the project's root
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sense_amp.gds
+
+build/layout/sense_amp.gds: layout/sense_amp.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl </dev/null
+	test -s $@
+
+# Magic's extraction and netgen's match against the netlisted schematic
+extract: build/layout/sense_amp.gds build/xschem/sense_amp.spice
+	$(SIGNOFF) extract signoff/sense_amp.toml
+
+model logic:
 	@echo "make $@: not built yet, see signoff/pending"
 	@false
 
 check:
 	tclsh tests/run.tcl
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: build check signoff

@@ -305,27 +305,3 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 2880 800 0 0 {name=RR_25 L=16.5 model=res_
 C {devices/lab_pin.sym} 2880 770 0 1 {name=l218 sig_type=std_logic lab=RR_24}
 C {devices/lab_pin.sym} 2880 830 0 1 {name=l219 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2860 800 0 0 {name=l220 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 0 1000 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 970 0 1 {name=l221 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=l222 sig_type=std_logic lab=GND}
-T {estimated wire load} 20 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1000 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 970 0 1 {name=l223 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 200 1030 0 1 {name=l224 sig_type=std_logic lab=GND}
-T {estimated wire load} 220 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1000 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 970 0 1 {name=l225 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 400 1030 0 1 {name=l226 sig_type=std_logic lab=GND}
-T {estimated wire load} 420 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1000 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 970 0 1 {name=l227 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 600 1030 0 1 {name=l228 sig_type=std_logic lab=GND}
-T {estimated wire load} 620 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1000 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 970 0 1 {name=l229 sig_type=std_logic lab=R3T}
-C {devices/lab_pin.sym} 800 1030 0 1 {name=l230 sig_type=std_logic lab=GND}
-T {estimated wire load} 820 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1000 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 970 0 1 {name=l231 sig_type=std_logic lab=R3R}
-C {devices/lab_pin.sym} 1000 1030 0 1 {name=l232 sig_type=std_logic lab=GND}
-T {estimated wire load} 1020 930 0 0 0.2 0.2 {}
