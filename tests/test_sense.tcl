@@ -137,11 +137,52 @@ case_fails settling_no_step {
     sense::settling $times [lrepeat [llength $times] 0.0] $outputs
 } {no step}
 
+# Build a step record whose output moves piecewise linearly through the given
+# {time value} corners after the input's step at 100 ns
+proc corner_record {corners {end 700e-9}} {
+    set times {}
+    set steps {}
+    set outputs {}
+    set xs [concat 0.0 [dict keys $corners] $end]
+    set ys [concat [lindex $corners 1] [dict values $corners] [lindex $corners end]]
+    for {set index 0} {$index <= int($end / 0.5e-9)} {incr index} {
+        set t [expr {$index * 0.5e-9}]
+        lappend times $t
+        lappend steps [expr {$t < 100e-9 ? 0.0 : ($t < 110e-9 ? 0.04 * ($t - 100e-9) / 10e-9 : 0.04)}]
+        lappend outputs [wave::value_at $xs $ys $t]
+    }
+    return [list $times $steps $outputs]
+}
+
+# Check overshoot against records with a known peak, in both directions
+case overshoot_three_percent {
+    lassign [corner_record {105e-9 0.0 150e-9 1.03 200e-9 1.0}] times steps outputs
+    near [sense::overshoot $times $steps $outputs] 3.0 1e-6
+}
+case overshoot_falling_output {
+    lassign [corner_record {105e-9 1.0 150e-9 -0.015 200e-9 0.0}] times steps outputs
+    near [sense::overshoot $times $steps $outputs] 1.5 1e-6
+}
+case overshoot_ignores_approach_from_below {
+    lassign [corner_record {105e-9 0.0 150e-9 0.97 200e-9 1.0}] times steps outputs
+    expr {[sense::overshoot $times $steps $outputs] == 0.0}
+}
+case overshoot_first_order_is_zero {
+    lassign [step_record 20e-9] times steps outputs
+    expr {[sense::overshoot $times $steps $outputs] < 1e-6}
+}
+case_fails overshoot_no_output_step {
+    lassign [corner_record {105e-9 0.5 150e-9 0.5}] times steps outputs
+    sense::overshoot $times $steps $outputs
+} {no step}
+
 # Run the step post script: each figure must come from its own file
+# The positive run leaves the 2% band on its way up at 149.1 ns and enters it
+# again at 175 ns, 70 ns after the input's 50% point.
 set folder [file join $::scratch sense_step_runs]
 file mkdir $folder
-foreach {file tau} {sense_step.txt 20e-9 sense_step_neg.txt 10e-9 sense_step_pos.txt 30e-9} {
-    lassign [step_record $tau] times steps outputs
+foreach {file peak} {sense_step.txt 1.02 sense_step_neg.txt 1.01 sense_step_pos.txt 1.04} {
+    lassign [corner_record [list 105e-9 0.0 150e-9 $peak 200e-9 1.0]] times steps outputs
     set handle [open [file join $folder $file] w]
     foreach t $times step $steps output $outputs {
         puts $handle "$t $step $t $output"
@@ -151,9 +192,10 @@ foreach {file tau} {sense_step.txt 20e-9 sense_step_neg.txt 10e-9 sense_step_pos
 case sense_step_script_three_runs {
     lassign [run_post sense_step.tcl $folder] status output
     expr {$status == 0
-          && [near [figure $output settle_ns] [expr {20 * log(50)}] 5e-3]
-          && [near [figure $output settle_neg_ns] [expr {10 * log(50)}] 5e-3]
-          && [near [figure $output settle_pos_ns] [expr {30 * log(50)}] 5e-3]}
+          && [near [figure $output overshoot_pct] 2.0 1e-3]
+          && [near [figure $output overshoot_neg_pct] 1.0 1e-3]
+          && [near [figure $output overshoot_pos_pct] 4.0 1e-3]
+          && [near [figure $output settle_pos_ns] 70.0 1e-3]}
 }
 file delete [file join $folder sense_step_pos.txt]
 case sense_step_script_missing_run_fails {

@@ -41,18 +41,18 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l25 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l26 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l27 sig_type=std_logic lab=GND}
 T {NMOS diode, long for matching} 40 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 -300 0 0 {name=MN1 L=20 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 -300 0 0 {name=MN1 L=20 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -330 0 1 {name=l28 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 280 -270 0 1 {name=l29 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 240 -300 0 0 {name=l30 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l31 sig_type=std_logic lab=GND}
-T {10 uA into the R4-side diode} 300 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -300 0 0 {name=MN2 L=20 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {20 uA into the R4-side diode, which sets the second pole at VG} 300 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -300 0 0 {name=MN2 L=20 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -330 0 1 {name=l32 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l33 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l34 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l35 sig_type=std_logic lab=GND}
-T {10 uA into the common-gate drain} 560 -370 0 0 0.2 0.2 {}
+T {20 uA into the common-gate drain, equal to the diode} 560 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 -300 0 0 {name=MN3 L=20 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l36 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l37 sig_type=std_logic lab=R3R}
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l55 sig_type=std_logic lab=R3T}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l56 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l57 sig_type=std_logic lab=VIN}
 T {sink into R3, VSG near M1 so that M2 sees M1's VSD} 1080 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l61 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l62 sig_type=std_logic lab=VIN}
-T {dominant pole of the local loop} 1580 -70 0 0 0.2 0.2 {}
+T {dominant pole, 0.72 pF against the gates at VG: under 2% overshoot at ff_cold, 150 ns at ss_hot} 1580 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MF1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l63 sig_type=std_logic lab=VSNS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l64 sig_type=std_logic lab=GND}

@@ -1,8 +1,8 @@
 * sense_amp local loop gain
 
-* Bias block and the sense amplifier
+* Bias block and the sense amplifier, opened between D2 and the sink's gate
 XBIAS vin 0 ib_sa vin ib_sum vin vin bias
-XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp
+XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp_open
 
 * Kelvin tap and the sense row
 VIN vin 0 {vdd}
@@ -73,4 +73,3 @@ else
   echo "phase_margin_deg = $&margin"
 end
 .endc
-.end
