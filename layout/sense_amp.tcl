@@ -1,7 +1,8 @@
 # Sense amplifier layout
 
 # Device sizes, as in xschem/sense_amp.sch
-set pair_w 15.0
+# M1 and M2 are each split into pair_units parallel units of pair_w / pair_units.
+set pair_w 60.0
 set pair_l 5.0
 set pair_units 4
 set sink_w 24.0
@@ -14,17 +15,25 @@ set follower_w 20.0
 set follower_l 1.0
 set res_l 16.5
 set r3_units 25
-set cc_w 17.0
-set cc_l 17.0
+set cc_w 19.0
+set cc_l 19.0
+
+# Unit order of each matched group, D for a dummy; the count of each name is its mult
+set pair_order {D M1 M2 M2 M1 M1 M2 M2 M1 D}
+set pmos_order {D MP2 MP3 MP0 MP1 MP3 MP2 D}
+set nmos_rows {
+    {D MN1 MN2 MN3 MN0 MN2 MN1 D}
+    {D MN2 MN1 D MN3 MN1 MN2 D}
+}
 
 # Placement and wiring
 set x0 110.0
 set res_y 16.0
-set nmos_y 42.0
-set follower_y 68.0
-set pair_y 100.0
-set pmos_y 125.0
-set top_y 137.0
+set nmos_y 48.0
+set follower_y 76.0
+set pair_y 108.0
+set pmos_y 133.0
+set top_y 145.0
 set gap 1.5
 set res_dummies 2
 set track_w 0.4
@@ -133,6 +142,18 @@ proc source_x {x l} {return [expr {$x - $l / 2 - 0.145}]}
 proc drain_x {x l} {return [expr {$x + $l / 2 + 0.145}]}
 proc gate_y {y w side} {return [expr {$y + $side * ($w / 2 + 0.355)}]}
 
+# Spread the metal2 tracks of a row evenly over its stripes
+proc tracks {nets half} {
+    set result {}
+    set step [expr {2.0 * $half / ([llength $nets] - 1)}]
+    set i 0
+    foreach net $nets {
+        lappend result $net [expr {-$half + $i * $step}]
+        incr i
+    }
+    return $result
+}
+
 # Tie the lower gate contact of a dummy to its source stripe
 proc dummy_gate {x y l w} {
     set bottom [expr {$y - $w / 2}]
@@ -146,7 +167,8 @@ proc gate_bus {x1 x2 y w} {
 }
 
 # Make the device cells
-set pair_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $pair_w l $pair_l nf 1 guard 0]
+set pair_unit_w [expr {$pair_w / $pair_units}]
+set pair_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $pair_unit_w l $pair_l nf 1 guard 0]
 set sink_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $sink_w l $sink_l nf 1 guard 0]
 set pbias_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $pbias_w l $pbias_l nf 1 guard 0]
 set follower_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $follower_w l $follower_l nf 1 guard 0]
@@ -274,10 +296,10 @@ foreach {net position} [list SNSP $r4a_pos SNSN $r4b_pos] {
 stack $trunk(GND) $res_ring_top
 set trunk_low(GND) $res_ring_top
 
-# NMOS row: dummies, MN1 MN2 MN3 MN0 MN3 MN2 MN1, dummies
-set nmos_order {D MN1 MN2 MN3 MN0 MN3 MN2 MN1 D}
+# NMOS sources in two rows, crossed so that each group shares one centroid
 set nmos_pitch [expr {$nbias_l + 0.58 + $gap}]
-set nmos_tracks {GND -3.25 NB -1.95 VG -0.65 D2 0.65 B 1.95 R3R 3.25}
+set nmos_row_pitch [expr {$nbias_w + 4.0}]
+set nmos_tracks [tracks {GND NB VG D2 B R3R} [expr {$nbias_w / 2 - 0.75}]]
 set nmos_nets {
     D   {GND GND}
     MN0 {GND NB}
@@ -285,42 +307,71 @@ set nmos_nets {
     MN2 {GND D2}
     MN3 {R3R B}
 }
-set count [llength $nmos_order]
+set rows [llength $nmos_rows]
+set count [llength [lindex $nmos_rows 0]]
 set nmos_left [expr {$x0 - ($count - 1) / 2.0 * $nmos_pitch}]
 set nmos_right [expr {$x0 + ($count - 1) / 2.0 * $nmos_pitch}]
 set row_x1 [expr {$nmos_left - $nmos_pitch / 2}]
 set row_x2 [expr {$nmos_right + $nmos_pitch / 2}]
-foreach {net offset} $nmos_tracks {
-    set y [expr {$nmos_y + $offset}]
-    set row_y($net,nmos) $y
-    hwire metal2 $y [expr {min($row_x1, $trunk(R3T)) - 1.0}] $row_x2 $track_w
+for {set r 0} {$r < $rows} {incr r} {
+    set y0 [expr {$nmos_y + (($rows - 1) / 2.0 - $r) * $nmos_row_pitch}]
+    set order [lindex $nmos_rows $r]
+    set used {}
+    foreach name $order {
+        lappend used {*}[dict get $nmos_nets $name]
+    }
+    foreach {net offset} $nmos_tracks {
+        set y [expr {$y0 + $offset}]
+        set row_y($net,nmos$r) $y
+        if {$net ni $used} continue
+        hwire metal2 $y [expr {min($row_x1, $trunk(R3T)) - 1.0}] $row_x2 $track_w
+        via 2 $trunk($net) $y
+    }
+    set segments {}
+    set start ""
+    for {set i 0} {$i <= $count} {incr i} {
+        set name [expr {$i < $count ? [lindex $order $i] : "D"}]
+        set x [expr {$nmos_left + $i * $nmos_pitch}]
+        if {$i < $count} {
+            place $nbias_cell $x $y0
+            lassign [dict get $nmos_nets $name] s d
+            via 1 [source_x $x $nbias_l] $row_y($s,nmos$r)
+            via 1 [drain_x $x $nbias_l] $row_y($d,nmos$r)
+            if {$name eq "D"} {dummy_gate $x $y0 $nbias_l $nbias_w}
+        }
+        if {$name ne "D" && $start eq ""} {
+            set start $x
+        } elseif {$name eq "D" && $start ne ""} {
+            lappend segments $start [expr {$x - $nmos_pitch}]
+            set start ""
+        }
+    }
+
+    # Gate line in pieces between dummies, joined on metal2 over them
+    set bus_y [gate_y $y0 $nbias_w 1]
+    foreach {first last} $segments {
+        gate_bus [expr {$first - $nbias_l / 2}] [expr {$last + $nbias_l / 2}] $y0 $nbias_w
+        via 1 [expr {($first + $last) / 2}] $bus_y
+    }
+    set bus_x1 [expr {min($trunk(NB), ([lindex $segments 0] + [lindex $segments 1]) / 2)}]
+    set bus_x2 [expr {max($trunk(NB), ([lindex $segments end-1] + [lindex $segments end]) / 2)}]
+    hwire metal2 $bus_y $bus_x1 $bus_x2 $track_w
+    via 2 $trunk(NB) $bus_y
+    set trunk_low(NB) $bus_y
 }
-for {set i 0} {$i < $count} {incr i} {
-    set name [lindex $nmos_order $i]
-    set x [expr {$nmos_left + $i * $nmos_pitch}]
-    place $nbias_cell $x $nmos_y
-    lassign [dict get $nmos_nets $name] s d
-    via 1 [source_x $x $nbias_l] $row_y($s,nmos)
-    via 1 [drain_x $x $nbias_l] $row_y($d,nmos)
-    if {$name eq "D"} {dummy_gate $x $nmos_y $nbias_l $nbias_w}
-}
-gate_bus [expr {$nmos_left + $nmos_pitch - $nbias_l / 2}] [expr {$nmos_right - $nmos_pitch + $nbias_l / 2}] $nmos_y $nbias_w
-stack $trunk(NB) [gate_y $nmos_y $nbias_w 1]
-foreach net {GND NB VG D2 B R3R} {
-    via 2 $trunk($net) $row_y($net,nmos)
-}
-foreach net {NB VG D2} {
-    set trunk_low($net) $row_y($net,nmos)
+set last_row [expr {$rows - 1}]
+foreach net {VG D2} {
+    set trunk_low($net) $row_y($net,nmos$last_row)
 }
 set nmos_ring_w [expr {$row_x2 - $row_x1 + 2.0}]
-set nmos_ring_h [expr {$nbias_w + 4.0}]
+set nmos_ring_h [expr {($rows - 1) * $nmos_row_pitch + $nbias_w + 4.0}]
 ring nmos_ring $x0 $nmos_y $nmos_ring_w $nmos_ring_h p
 stack $trunk(GND) [expr {$nmos_y + $nmos_ring_h / 2}]
 
 # Followers, each in its own well tied to its source
 set follower_ring_w [expr {$follower_l + 0.58 + 4.0}]
 set follower_ring_h [expr {$follower_w + 4.0}]
-set follower_tracks {GND -5.0 VSNS 0.0 VSNR 5.0}
+set follower_tracks [tracks {GND VSNS VSNR} [expr {$follower_w / 4}]]
 foreach {net offset} $follower_tracks {
     set row_y($net,follower) [expr {$follower_y + $offset}]
 }
@@ -358,9 +409,8 @@ hwire metal4 $plate_y $trunk(D2) [expr {$cc_x - 2.0}] 1.0
 via 3 $trunk(D2) $plate_y
 
 # Upper n-well: common-gate pair, sink and PMOS sources
-set pair_order {D M1 M2 M2 M1 M1 M2 M2 M1 D}
 set pair_pitch [expr {$pair_l + 0.58 + $gap}]
-set pair_tracks {VIN -6.0 A -3.6 VG -1.2 B 1.2 D2 3.6 R3T 6.0}
+set pair_tracks [tracks {VIN A VG B D2 R3T} [expr {$pair_unit_w / 2 - 1.2}]]
 set pair_nets {
     D  {VIN VIN}
     M1 {A VG}
@@ -386,11 +436,11 @@ for {set i 0} {$i < $count} {incr i} {
     lassign [dict get $pair_nets $name] s d
     via 1 [source_x $x $pair_l] $row_y($s,pair)
     via 1 [drain_x $x $pair_l] $row_y($d,pair)
-    if {$name eq "D"} {dummy_gate $x $pair_y $pair_l $pair_w}
+    if {$name eq "D"} {dummy_gate $x $pair_y $pair_l $pair_unit_w}
 }
-gate_bus [expr {$pair_left + $pair_pitch - $pair_l / 2}] [expr {$pair_right - $pair_pitch + $pair_l / 2}] $pair_y $pair_w
-stack $trunk(VG) [gate_y $pair_y $pair_w 1]
-set trunk_high(VG) [gate_y $pair_y $pair_w 1]
+gate_bus [expr {$pair_left + $pair_pitch - $pair_l / 2}] [expr {$pair_right - $pair_pitch + $pair_l / 2}] $pair_y $pair_unit_w
+stack $trunk(VG) [gate_y $pair_y $pair_unit_w 1]
+set trunk_high(VG) [gate_y $pair_y $pair_unit_w 1]
 foreach net {VIN A VG B D2 R3T} {
     via 2 $trunk($net) $row_y($net,pair)
 }
@@ -409,9 +459,8 @@ via 2 $trunk(D2) $y
 set trunk_high(D2) $y
 
 # PMOS sources: dummies, MP2 MP3 MP0 MP1 MP3 MP2, dummies
-set pmos_order {D MP2 MP3 MP0 MP1 MP3 MP2 D}
 set pmos_pitch [expr {$pbias_l + 0.58 + $gap}]
-set pmos_tracks {VIN -4.0 IB -2.0 NB 0.0 VSNS 2.0 VSNR 4.0}
+set pmos_tracks [tracks {VIN IB NB VSNS VSNR} [expr {$pbias_w / 2 - 1.0}]]
 set pmos_nets {
     D   {VIN VIN}
     MP0 {VIN IB}
