@@ -52,6 +52,70 @@ proc ramp::slopes {xs on ys level from} {
     return $found
 }
 
+# Return the summed signal's excess over its own ramp at blank after each ON rise
+# In each whole ON-high interval after from, sum is fitted as a line in ramp
+# over the middle of the interval, and the excess is sum less that line, at
+# blank seconds after the rise. One value per interval, in order.
+proc ramp::excess {xs on sums ramps level from blank} {
+    variable low
+    variable high
+    set rises [wave::crossings $xs $on $level rise]
+    set falls [wave::crossings $xs $on $level fall]
+    set found {}
+    foreach start $rises {
+        if {$start < $from} {
+            continue
+        }
+        set end ""
+        foreach fall $falls {
+            if {$fall > $start} {
+                set end $fall
+                break
+            }
+        }
+        if {$end eq ""} {
+            break
+        }
+        set first [expr {$start + $low * ($end - $start)}]
+        set last [expr {$start + $high * ($end - $start)}]
+        set at [expr {$start + $blank}]
+        if {$at >= $first} {
+            error "ramp: blanking ends inside the fitted part of the ramp"
+        }
+
+        # Fit sum against ramp inside the window
+        set rampValues {}
+        set sumValues {}
+        foreach x $xs sum $sums value $ramps {
+            if {$x >= $first && $x <= $last} {
+                lappend rampValues $value
+                lappend sumValues $sum
+            }
+        }
+        if {[llength $rampValues] < 5} {
+            error "ramp: [llength $rampValues] samples in the ramp from $first to $last"
+        }
+        lassign [wave::linefit $rampValues $sumValues] gain offset
+        set expected [expr {$gain * [wave::value_at $xs $ramps $at] + $offset}]
+        lappend found [expr {[wave::value_at $xs $sums $at] - $expected}]
+    }
+    return $found
+}
+
+# Return the value of largest magnitude in values, refusing fewer than least
+proc ramp::largest {values least} {
+    if {[llength $values] < $least} {
+        error "ramp: [llength $values] whole ramps where $least were needed"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # Return the lowest of slopes, refusing fewer than least
 proc ramp::lowest {slopes least} {
     if {[llength $slopes] < $least} {
@@ -61,9 +125,10 @@ proc ramp::lowest {slopes least} {
 }
 
 # Return a dict of the summed and bare ramp rates in V/us from a wrdata file of on, sum and ramp
-# rate and ramp_rate are the lowest over the whole ramps after from, and
-# rate_mean is the mean rate of the summed signal.
-proc ramp::measure {path level from {least 3}} {
+# rate and ramp_rate are the lowest over the whole ramps after from,
+# rate_mean is the mean rate of the summed signal, and excess (V) is the
+# summed signal's excess at blank after the ON rise with the largest magnitude.
+proc ramp::measure {path level from {least 3} {blank 70e-9}} {
     set record [wave::read $path {on sum ramp}]
     set xs [dict get $record x]
     set on [dict get $record on]
@@ -77,5 +142,6 @@ proc ramp::measure {path level from {least 3}} {
         rate [expr {[lowest $sums $least] * 1e-6}] \
         ramp_rate [expr {[lowest $ramps $least] * 1e-6}] \
         rate_mean [expr {$total / [llength $sums] * 1e-6}] \
+        excess [largest [excess $xs $on [dict get $record sum] [dict get $record ramp] $level $from $blank] $least] \
         count [llength $sums]]
 }
