@@ -6,7 +6,10 @@ CONFIG := signoff/diopcm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all build netlist rtl typical corners mismatch layout extract model logic check signoff test clean
+CROSSINGS := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+CROSSING_BENCHES := startup sense_dc sense_step osc slope_sum_dc pwm_comp_delay err_amp_ac stage
+
+.PHONY: all build netlist rtl typical corners crossings mismatch layout extract model logic check signoff test clean
 
 all: build
 
@@ -30,6 +33,12 @@ typical: build
 # Every bench at every corner of its rows
 corners: build
 	$(SIGNOFF) sim $(CONFIG) sense_dc sense_step sense_loop osc osc_ref slope startup stage loop --samples 0
+
+# Each block's shortest bench at the crossings that the four corners leave out
+crossings: build
+	status=0; $(SIGNOFF) sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings || status=$$?; \
+	tclsh scripts/crossings_table.tcl build/crossings doc/corners_table.rst && exit $$status
 
 # Sense offset over the mismatch samples
 mismatch: build

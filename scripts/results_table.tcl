@@ -14,27 +14,9 @@ if {[llength $argv] != 2} {
 }
 lassign $argv run description
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "results: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Read the rows' names and descriptions from the configuration
-set about_of [dict create]
-foreach config [glob -directory [file join $root signoff] *.toml] {
-    foreach block [lrange [split [slurp $config] "\["] 1 end] {
-        if {[regexp {^spec\]\]} $block] && [regexp -line {^name = "([^"]+)"} $block -> name]} {
-            set about $name
-            regexp -line {^about = "([^"]+)"} $block -> about
-            dict set about_of $about $name
-        }
-    }
-}
+source [file join $root scripts rows.tcl]
+interp alias {} slurp {} rows::slurp
+set about_of [rows::names $root]
 
 # Read which netlist gave each measured row
 set netlist_of [dict create]
