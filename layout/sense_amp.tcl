@@ -22,8 +22,8 @@ set cc_l 19.0
 set pair_order {D M1 M2 M2 M1 M1 M2 M2 M1 D}
 set pmos_order {D MP2 MP3 MP0 MP1 MP3 MP2 D}
 set nmos_rows {
-    {D MN1 MN2 MN3 MN0 MN2 MN1 D}
-    {D MN2 MN1 D MN3 MN1 MN2 D}
+    {D MN3 MN1 MN2 MN2 MN1 MN0 D}
+    {D D MN1 MN2 MN2 MN1 MN3 D}
 }
 
 # Placement and wiring
@@ -141,6 +141,25 @@ proc ring {name x y width height kind} {
 proc source_x {x l} {return [expr {$x - $l / 2 - 0.145}]}
 proc drain_x {x l} {return [expr {$x + $l / 2 + 0.145}]}
 proc gate_y {y w side} {return [expr {$y + $side * ($w / 2 + 0.355)}]}
+
+# Drop a stripe onto its net's track and note how far the track must reach
+proc tap {net row x} {
+    global row_y reach
+    via 1 $x $row_y($net,$row)
+    lappend reach($net,$row) $x
+}
+
+# Draw each noted track from its trunk to its farthest tap, and join the trunk
+# Tracks run no further than needed, to keep D2 and VG light.
+proc draw_tracks {row} {
+    global row_y reach trunk track_w
+    foreach key [array names reach *,$row] {
+        set net [lindex [split $key ,] 0]
+        set xs [concat $reach($key) $trunk($net)]
+        hwire metal2 $row_y($key) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track_w
+        via 2 $trunk($net) $row_y($key)
+    }
+}
 
 # Spread the metal2 tracks of a row evenly over its stripes
 proc tracks {nets half} {
@@ -299,7 +318,7 @@ set trunk_low(GND) $res_ring_top
 # NMOS sources in two rows, crossed so that each group shares one centroid
 set nmos_pitch [expr {$nbias_l + 0.58 + $gap}]
 set nmos_row_pitch [expr {$nbias_w + 4.0}]
-set nmos_tracks [tracks {GND NB VG D2 B R3R} [expr {$nbias_w / 2 - 0.75}]]
+set nmos_tracks [tracks {VG GND D2 NB B R3R} [expr {$nbias_w / 2 - 0.75}]]
 set nmos_nets {
     D   {GND GND}
     MN0 {GND NB}
@@ -316,16 +335,8 @@ set row_x2 [expr {$nmos_right + $nmos_pitch / 2}]
 for {set r 0} {$r < $rows} {incr r} {
     set y0 [expr {$nmos_y + (($rows - 1) / 2.0 - $r) * $nmos_row_pitch}]
     set order [lindex $nmos_rows $r]
-    set used {}
-    foreach name $order {
-        lappend used {*}[dict get $nmos_nets $name]
-    }
     foreach {net offset} $nmos_tracks {
-        set y [expr {$y0 + $offset}]
-        set row_y($net,nmos$r) $y
-        if {$net ni $used} continue
-        hwire metal2 $y [expr {min($row_x1, $trunk(R3T)) - 1.0}] $row_x2 $track_w
-        via 2 $trunk($net) $y
+        set row_y($net,nmos$r) [expr {$y0 + $offset}]
     }
     set segments {}
     set start ""
@@ -335,8 +346,8 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$i < $count} {
             place $nbias_cell $x $y0
             lassign [dict get $nmos_nets $name] s d
-            via 1 [source_x $x $nbias_l] $row_y($s,nmos$r)
-            via 1 [drain_x $x $nbias_l] $row_y($d,nmos$r)
+            tap $s nmos$r [source_x $x $nbias_l]
+            tap $d nmos$r [drain_x $x $nbias_l]
             if {$name eq "D"} {dummy_gate $x $y0 $nbias_l $nbias_w}
         }
         if {$name ne "D" && $start eq ""} {
@@ -358,6 +369,7 @@ for {set r 0} {$r < $rows} {incr r} {
     hwire metal2 $bus_y $bus_x1 $bus_x2 $track_w
     via 2 $trunk(NB) $bus_y
     set trunk_low(NB) $bus_y
+    draw_tracks nmos$r
 }
 set last_row [expr {$rows - 1}]
 foreach net {VG D2} {
@@ -380,8 +392,8 @@ set follower_x2 [expr {$follower_x1 + 14.0}]
 foreach {name x output gate side} [list MF1 $follower_x1 VSNS R3T 1 MF2 $follower_x2 VSNR R3R -1] {
     place $follower_cell $x $follower_y
     ring [string tolower $name]_well $x $follower_y $follower_ring_w $follower_ring_h n
-    via 1 [source_x $x $follower_l] $row_y($output,follower)
-    via 1 [drain_x $x $follower_l] $row_y(GND,follower)
+    tap $output follower [source_x $x $follower_l]
+    tap GND follower [drain_x $x $follower_l]
     hwire metal1 [expr {$follower_y + $side * 7.0}] [expr {$x - $follower_ring_w / 2}] [source_x $x $follower_l] 0.3
     set y [gate_y $follower_y $follower_w $side]
     via 1 $x $y
@@ -389,11 +401,7 @@ foreach {name x output gate side} [list MF1 $follower_x1 VSNS R3T 1 MF2 $followe
     via 2 $trunk($gate) $y
     set trunk_high($gate) $y
 }
-set follower_left [expr {$follower_x1 - $follower_ring_w / 2 - 1.0}]
-foreach {net offset} $follower_tracks {
-    hwire metal2 $row_y($net,follower) $follower_left [expr {$trunk($net) + 0.5}] $track_w
-    via 2 $trunk($net) $row_y($net,follower)
-}
+draw_tracks follower
 set trunk_low(VSNS) $row_y(VSNS,follower)
 set trunk_low(VSNR) $row_y(VSNR,follower)
 
@@ -410,7 +418,7 @@ via 3 $trunk(D2) $plate_y
 
 # Upper n-well: common-gate pair, sink and PMOS sources
 set pair_pitch [expr {$pair_l + 0.58 + $gap}]
-set pair_tracks [tracks {VIN A VG B D2 R3T} [expr {$pair_unit_w / 2 - 1.2}]]
+set pair_tracks [tracks {A VG VIN D2 B R3T} [expr {$pair_unit_w / 2 - 1.2}]]
 set pair_nets {
     D  {VIN VIN}
     M1 {A VG}
@@ -424,34 +432,29 @@ set sink_x [expr {$pair_right + $pair_pitch / 2 + $sink_l / 2 + 2.0}]
 set well_x1 [expr {$pair_left - $pair_pitch / 2 - 1.0}]
 set well_x2 [expr {$sink_x + 4.0}]
 foreach {net offset} $pair_tracks {
-    set y [expr {$pair_y + $offset}]
-    set row_y($net,pair) $y
-    set x1 [expr {$net eq "R3T" ? $trunk(R3T) - 0.5 : $well_x1}]
-    hwire metal2 $y $x1 [expr {max($well_x2, $trunk(VIN) + 0.5)}] $track_w
+    set row_y($net,pair) [expr {$pair_y + $offset}]
 }
 for {set i 0} {$i < $count} {incr i} {
     set name [lindex $pair_order $i]
     set x [expr {$pair_left + $i * $pair_pitch}]
     place $pair_cell $x $pair_y
     lassign [dict get $pair_nets $name] s d
-    via 1 [source_x $x $pair_l] $row_y($s,pair)
-    via 1 [drain_x $x $pair_l] $row_y($d,pair)
+    tap $s pair [source_x $x $pair_l]
+    tap $d pair [drain_x $x $pair_l]
     if {$name eq "D"} {dummy_gate $x $pair_y $pair_l $pair_unit_w}
 }
 gate_bus [expr {$pair_left + $pair_pitch - $pair_l / 2}] [expr {$pair_right - $pair_pitch + $pair_l / 2}] $pair_y $pair_unit_w
 stack $trunk(VG) [gate_y $pair_y $pair_unit_w 1]
 set trunk_high(VG) [gate_y $pair_y $pair_unit_w 1]
-foreach net {VIN A VG B D2 R3T} {
-    via 2 $trunk($net) $row_y($net,pair)
-}
 set trunk_high(A) $row_y(A,pair)
 set trunk_high(B) $row_y(B,pair)
 set trunk_high(R3T) $row_y(R3T,pair)
 
 # Sink M3 beside the pair, gate to D2 above the row
 place $sink_cell $sink_x $pair_y
-via 1 [source_x $sink_x $sink_l] $row_y(A,pair)
-via 1 [drain_x $sink_x $sink_l] $row_y(R3T,pair)
+tap A pair [source_x $sink_x $sink_l]
+tap R3T pair [drain_x $sink_x $sink_l]
+draw_tracks pair
 set y [gate_y $pair_y $sink_w 1]
 via 1 $sink_x $y
 hwire metal2 $y $trunk(D2) $sink_x $track_w
@@ -472,24 +475,20 @@ set count [llength $pmos_order]
 set pmos_left [expr {$x0 - ($count - 1) / 2.0 * $pmos_pitch}]
 set pmos_right [expr {$x0 + ($count - 1) / 2.0 * $pmos_pitch}]
 foreach {net offset} $pmos_tracks {
-    set y [expr {$pmos_y + $offset}]
-    set row_y($net,pmos) $y
-    hwire metal2 $y [expr {min($pmos_left - $pmos_pitch / 2, $trunk(VSNR) - 0.5)}] [expr {max($pmos_right + $pmos_pitch / 2, $trunk(VIN) + 0.5)}] $track_w
+    set row_y($net,pmos) [expr {$pmos_y + $offset}]
 }
 for {set i 0} {$i < $count} {incr i} {
     set name [lindex $pmos_order $i]
     set x [expr {$pmos_left + $i * $pmos_pitch}]
     place $pbias_cell $x $pmos_y
     lassign [dict get $pmos_nets $name] s d
-    via 1 [source_x $x $pbias_l] $row_y($s,pmos)
-    via 1 [drain_x $x $pbias_l] $row_y($d,pmos)
+    tap $s pmos [source_x $x $pbias_l]
+    tap $d pmos [drain_x $x $pbias_l]
     if {$name eq "D"} {dummy_gate $x $pmos_y $pbias_l $pbias_w}
 }
 gate_bus [expr {$pmos_left + $pmos_pitch - $pbias_l / 2}] [expr {$pmos_right - $pmos_pitch + $pbias_l / 2}] $pmos_y $pbias_w
 stack $trunk(IB) [gate_y $pmos_y $pbias_w 1]
-foreach net {VIN IB NB VSNS VSNR} {
-    via 2 $trunk($net) $row_y($net,pmos)
-}
+draw_tracks pmos
 set trunk_high(NB) $row_y(NB,pmos)
 set trunk_low(IB) $row_y(IB,pmos)
 
