@@ -93,3 +93,53 @@ finding below was worked as a concrete case, and the plan was fixed before any c
        Every run judges the last 20 cycles only when VOUT and COMP drift by less than 5 mV and 20 mV between their
        two halves, and fails otherwise.
      - loop, loop_recovery (regulation_after_wrong_start), tests/test_cycles.tcl
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every leaf as first-cut transistors and the logic in d_cosim, was read as netlists and
+waveforms, and a few block benches were run again to confirm each finding. Each case below names the run that covers
+its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F4
+     - moderate
+     - sense_amp held a 0 V source (Vloop) for its AC bench, an ideal element inside a leaf that LVS refuses.
+     - The sink's gate is wired to D2 in the leaf. sense_loop is a command bench that copies the leaf from the
+       netlist that it is given (schematic or extracted), moves every gate on D2 to a new net and puts the probe
+       source there (scripts/loopbreak.tcl).
+     - sense_loop at every corner, tests/test_loopbreak.tcl
+   * - F5
+     - moderate
+     - The sense step overshot 3.07% at ff_cold (3.41% with -4 mV of offset), because the second pole, set by the
+       pair's gates at VG and the diode's gm, sat too close to the crossover there.
+     - The pair runs at 20 uA instead of 10 uA, which moves the pole at VG up, and CC grows from 0.58 to 0.72 pF.
+       On the schematic the overshoot is at most 1.33% (ff_cold, -4 mV) and the settling at ss_hot 118.1 ns
+       (128.5 ns with +4 mV).
+     - sense_step at every corner (sense_overshoot and its two offset rows)
+   * - F6
+     - moderate
+     - After each C1 discharge VSUM sits above the summed ramp: 125 mV at ON's rise at ss_cold, 44 mV 20 ns later.
+     - No change to the summer. The departure falls below 3.4 mV at every corner by the earliest end of blanking,
+       70 ns after ON rises, against 12 mV allowed, so a trip during the recovery is always blanked. The row
+       catches a slower summer.
+     - slope at every corner (summer_blank_excess)
+   * - F7
+     - moderate
+     - A 150 to 300 mA load step at tt stopped ngspice with 'timestep too small' in the bench stage's level shifter.
+     - Open. The stage is made robust together with the model's load-step comparison.
+     - not built yet (make loadstep)
+   * - F8
+     - moderate
+     - One 45 us loop run took 6.5 to 7 minutes with 8 jobs on 8 cores, and CI 19 to 22 minutes before the model,
+       logic, flow, layout and faults.
+     - Shorter loop runs, once the faster voltage loop (F3) settles within them.
+     - .ci/run's printed wall time

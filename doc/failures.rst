@@ -98,3 +98,11 @@ From COMP at 0.3 V and VOUT 3% high at ss_hot, the output falls to 1.26 V, is ba
 then still wanders by about 6 mV with a period of roughly 12 us. The recovery run's settling check rejects it at 60 us,
 so the row regulation_after_wrong_start stays open there. The cause is not found yet. The voltage loop's phase margin
 at ss_hot, which the model is to give, is the first thing to look at.
+
+Sense amplifier: overshoot at ff_cold
+-------------------------------------
+
+The local loop overshot a 40 mV step by 3.07% at ff_cold. A larger CC alone (0.8 pF) removed the overshoot but
+stretched the settling at ss_hot to 176 ns, and a series resistor with CC did the same. More follower current changed
+nothing. The pair now runs at 20 uA with CC at 0.72 pF, which gives at most 1.33% of overshoot and 128.5 ns of
+settling with +4 mV of offset on the schematic.
