@@ -106,3 +106,33 @@ The local loop overshot a 40 mV step by 3.07% at ff_cold. A larger CC alone (0.8
 stretched the settling at ss_hot to 176 ns, and a series resistor with CC did the same. More follower current changed
 nothing. The pair now runs at 20 uA with CC at 0.72 pF, which gives at most 1.33% of overshoot and 128.5 ns of
 settling with +4 mV of offset on the schematic.
+
+Layout: tap ring corners
+------------------------
+
+The first draw failed DRC at every tap ring corner (mcon spacing, ct.2 and mcon.2, and metal1 slivers, m1.1 and
+met1.1). The kit's guard ring procedure ran its contact rows on all four sides into the corners. The side rows now
+stop about 0.5 um short of each corner, and the top and bottom rows still join the rings' metal1.
+
+Layout: p-diffusion too far from an n-tap
+-----------------------------------------
+
+With one tap ring around both the pair row and the PMOS source row, the middle of the pair lay 16 to 18 um from any
+n-tap, over the 15 um of LU.3. Each of the two rows now has its own ring inside the shared VIN well.
+
+Layout: the kit's own sense_amp cell
+------------------------------------
+
+Magic's search path from the kit's startup file holds the SRAM macros, which have a cell named sense_amp, so
+``load sense_amp`` read that cell instead of starting an empty one. The layout script clears the search path
+before it loads its top cell.
+
+Layout: D2 capacitance slows the step at ss_hot
+-----------------------------------------------
+
+The first complete layout ran every metal2 track across its whole row and put MN2 at the ends of the NMOS rows. The
+extracted D2 then carried about 126 fF against the 10 fF estimate, and the step settled in 158.1 ns with +4 mV of
+offset at ss_hot, over the 150 ns of sense_settling_offset_positive (146.6 ns without offset). Tracks now end at
+their trunk and farthest tap and MN2 sits at the centre of both rows, which brings D2 to 82.8 fF and the settling
+to 148.8 ns and 137.8 ns. Of what remains, 32.5 fF lies between CC's top and bottom plates outside the kit's
+capacitor model, so a future change of CC should be judged on the extracted netlist.
