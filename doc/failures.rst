@@ -131,7 +131,7 @@ Layout: D2 capacitance slows the step at ss_hot
 -----------------------------------------------
 
 The first complete layout ran every metal2 track across its whole row and put MN2 at the ends of the NMOS rows. The
-extracted D2 then carried about 126 fF against the 10 fF estimate, and the step settled in 158.1 ns with +4 mV of
+extracted D2 then carried 126.7 fF against the 10 fF estimate, and the step settled in 158.1 ns with +4 mV of
 offset at ss_hot, over the 150 ns of sense_settling_offset_positive (146.6 ns without offset). Tracks now end at
 their trunk and farthest tap and MN2 sits at the centre of both rows, which brings D2 to 82.8 fF and the settling
 to 148.8 ns and 137.8 ns. Of what remains, 32.5 fF lies between CC's top and bottom plates outside the kit's
