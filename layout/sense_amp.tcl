@@ -1,10 +1,9 @@
 # Sense amplifier layout
 
 # Device sizes, as in xschem/sense_amp.sch
-# M1 and M2 are each split into pair_units parallel units of pair_w / pair_units.
+# M1 and M2 are each drawn as parallel units, as many as pair_order lists.
 set pair_w 60.0
 set pair_l 5.0
-set pair_units 4
 set sink_w 24.0
 set sink_l 1.0
 set pbias_w 10.0
@@ -48,10 +47,12 @@ units internal
 snap internal
 load sense_amp
 
+# Round to the 5 nm grid
 proc grid {x} {
     return [format %.3f [expr {round($x * 200.0) / 200.0}]]
 }
 
+# Paint rectangles and wires in um
 proc setbox {x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
 }
@@ -69,6 +70,7 @@ proc vwire {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
 }
 
+# Draw a minimum via with the kit's procedure
 proc via {level x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $level]
     setbox [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -98,7 +100,8 @@ proc device {type args} {
     error "layout: no cell made for $type"
 }
 
-proc place {cell x y {orient 0}} {
+# Place a cell by its origin
+proc place {cell x y} {
     setbox $x $y $x $y
     getcell $cell child 0 0
 }
@@ -186,6 +189,7 @@ proc gate_bus {x1 x2 y w} {
 }
 
 # Make the device cells
+set pair_units [llength [lsearch -all $pair_order M1]]
 set pair_unit_w [expr {$pair_w / $pair_units}]
 set pair_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $pair_unit_w l $pair_l nf 1 guard 0]
 set sink_cell [device sky130_fd_pr__pfet_g5v0d10v5 w $sink_w l $sink_l nf 1 guard 0]
