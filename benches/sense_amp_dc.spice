@@ -2,10 +2,9 @@
 
 XSENSE vin 0 snsp snsn ib vsns vsnr sense_amp
 
-* Bias: 5 uA sunk from IB by a kit mirror sized as the bias block's output
-IREF vin nref 5u
-XMREF nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1
-XMSINK ib nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=8 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1
+* Bias from the bias block's own schematic, which this configuration does not list
+.include ../build/xschem/bias.spice
+XBIAS vin 0 ib vin vin vin vin bias
 
 * Kelvin tap and the 1:1000 sense row, swept below VIN
 VIN vin 0 {vdd}

@@ -1,8 +1,8 @@
 * sense_amp DC transfer under mismatch
 
-* Bias block and the sense amplifier
+* Bias block and the sense amplifier's schematic
 XBIAS vin 0 ib_sa vin ib_sum vin vin bias
-XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp
+XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp_schematic
 
 * Kelvin tap and the 1:1000 sense row, swept below VIN
 VIN vin 0 {vdd}

@@ -14,8 +14,8 @@ set follower_w 20.0
 set follower_l 1.0
 set res_l 16.5
 set r3_units 25
-set cc_w 19.0
-set cc_l 19.0
+set cc_w 18.0
+set cc_l 18.0
 
 # Unit order of each matched group, D for a dummy; the count of each name is its mult
 set pair_order {D M1 M2 M2 M1 M1 M2 M2 M1 D}

@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l55 sig_type=std_logic lab=R3T}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l56 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l57 sig_type=std_logic lab=VIN}
 T {sink into R3, VSG near M1 so that M2 sees M1's VSD} 1080 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l61 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l62 sig_type=std_logic lab=VIN}
-T {dominant pole, 0.72 pF against the gates at VG: under 2% overshoot at ff_cold, 150 ns at ss_hot} 1580 -70 0 0 0.2 0.2 {}
+T {dominant pole, 0.65 pF plus about 80 fF of wiring on D2, against the gates at VG} 1580 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MF1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l63 sig_type=std_logic lab=VSNS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l64 sig_type=std_logic lab=GND}
