@@ -208,3 +208,23 @@ proc trim::for_corner {folder bench} {
 proc trim::search {folder} {
     return [choose [list trim::frequency $folder]]
 }
+
+# Return the discharge and comparator delay t_d of a cycle, from max duty = (1 - UL/UH)(1 - t_d/T)
+proc trim::delay {period duty ratio} {
+    foreach value [list $period $duty $ratio] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "trim: a delay input is no number: $value"
+        }
+    }
+    if {$period <= 0 || $duty <= 0 || $duty >= 1} {
+        error "trim: no delay from a period of $period and a duty of $duty"
+    }
+    if {$ratio <= 0 || $ratio >= 0.5} {
+        error "trim: UL/UH of $ratio is no lower threshold"
+    }
+    set delay [expr {$period * (1.0 - $duty / (1.0 - $ratio))}]
+    if {$delay < 0} {
+        error [format "trim: the duty %.4f exceeds 1 - UL/UH, so UL or UH was misread" $duty]
+    }
+    return $delay
+}

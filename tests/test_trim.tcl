@@ -109,3 +109,19 @@ case_fails cycle_figures_missing_pulse {
     trim::cycle_figures [dict get $record x] [dict get $record on] 0.9 2.5e-6
 } {lasts 2000\.0 ns .* ON glitched}
 case_fails read_frequency_extra_pulse {trim::read_frequency [file join $cases osc_on_glitch.dat] 0.9} {ON glitched}
+
+# Check the delay that max duty = (1 - UL/UH)(1 - t_d/T) gives
+case delay_budget_point {
+    # 60 ns at T = 0.91 us and UL = 0.085 UH gives 85.5%
+    set duty [expr {0.915 * (1 - 60e-9 / 0.91e-6)}]
+    near [trim::delay 0.91e-6 $duty 0.085] 60e-9 1e-6
+}
+case delay_zero {near [trim::delay 1e-6 0.915 0.085] 0.0 1e-6}
+case delay_grows_as_duty_falls {
+    expr {[trim::delay 1e-6 0.87 0.085] > [trim::delay 1e-6 0.88 0.085]}
+}
+case_fails delay_swapped_ratio {trim::delay 1e-6 0.88 11.8} {no lower threshold}
+case_fails delay_swapped_duty {trim::delay 1e-6 88.0 0.085} {no delay}
+case_fails delay_duty_above_ratio {trim::delay 1e-6 0.95 0.085} {misread}
+case_fails delay_garbled {trim::delay 1e-6 x 0.085} {no number}
+case_fails delay_missing {trim::delay 1e-6 "" 0.085} {no number}
