@@ -93,3 +93,41 @@ finding below was worked as a concrete case, and the plan was fixed before any c
        Every run judges the last 20 cycles only when VOUT and COMP drift by less than 5 mV and 20 mV between their
        two halves, and fails otherwise.
      - loop, loop_recovery (regulation_after_wrong_start), tests/test_cycles.tcl
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every leaf as transistors and the logic in d_cosim, was read as netlists and waveforms, and a
+few block runs confirmed each finding. The rows below give the findings whose fixes are in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F2
+     - serious
+     - C1 discharges to about 0 V, so the low time of ON is t_d + UL/slope, and 10 mV of offset in the UL comparator
+       moves the maximum duty by about a point. The UL pair (W 6, L 0.5) and its mirror (W 1.5, L 0.5) gave about
+       15 mV of offset sigma. At trim code 8 over 30 mismatch samples at tt, the maximum duty spread from 83.71 to
+       90.74% (sigma 1.54 points), with two samples under 85%.
+     - The UL pair is W 60, L 0.5 in four fingers (3.1 mV pair sigma from the kit's 12 mV um) on a 40 uA tail, its
+       mirror W 8, L 1, and its second stage runs at twice the mirror's current density, so that it trips just below
+       balance. UL holds 2 pF against the larger pair's kickback. The UH comparator, whose offset moves the duty about
+       seven times less, has a W 24 pair and a W 4, L 1 mirror. The string's resistor mismatch adds under 0.1 point.
+       The samples now spread from 87.14 to 88.60% (sigma 0.36 points), t_d is 39.9 ns at ss_hot, and the
+       oscillator draws 116 uA at tt.
+     - osc_max_duty_mismatch (osc_mismatch over 30 samples at tt), osc_max_duty and osc_delay at every corner,
+       osc_current at tt
+   * - F4
+     - moderate
+     - osc held VPROBE and IPROBE for the osc_ref AC bench. They are ideal elements inside a leaf, which LVS refuses.
+     - The leaf holds kit devices and marked wire-load estimates only. osc_ref is a command bench that copies the osc
+       subcircuit out of the netlist under test, moves every MOSFET gate on FB to a new net and puts the probe
+       between the two. Devices are found by net name, because an extracted netlist renumbers them. The bench
+       refuses a loop whose low-frequency phase shows the wrong sign, and an operating point with FB away from REF.
+     - osc_reference_margin (osc_ref at every corner), tests/test_loopgain.tcl

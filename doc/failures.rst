@@ -98,3 +98,29 @@ From COMP at 0.3 V and VOUT 3% high at ss_hot, the output falls to 1.26 V, is ba
 then still wanders by about 6 mV with a period of roughly 12 us. The recovery run's settling check rejects it at 60 us,
 so the row regulation_after_wrong_start stays open there. The cause is not found yet. The voltage loop's phase margin
 at ss_hot, which the model is to give, is the first thing to look at.
+
+Oscillator: maximum duty spread by comparator offset
+----------------------------------------------------
+
+Over 30 mismatch samples at tt, the maximum duty spread from 83.71 to 90.74%, with two samples under 85%. C1
+discharges to about 0 V, so the UL comparator's offset adds directly to the low time of ON, and its W 6, L 0.5 pair and
+W 1.5, L 0.5 mirror gave about 15 mV of offset sigma. The UL comparator now has a 30 um2 pair and an 8 um2 mirror, and
+the sigma of the maximum duty fell to 0.36 points (design_review.rst, F2).
+
+Oscillator: slow comparators after the first resize
+---------------------------------------------------
+
+A W 24, L 2 pair with a W 8, L 2 mirror on the same 20 uA tail took the UL comparator's delay at ss_hot from 15 to 35
+ns, and t_d to 66 ns, above the 60 ns budget. A W 60, L 1 pair was as slow. With the ramp as input, the first stage's
+output integrates from near ground up to the second stage's trip point, so the delay grows with the capacitance of
+the wider pair and falls with its current. The pair is now W 60, L 0.5 in four fingers on a 40 uA tail, and the
+second stage runs at twice the mirror's current density, so it trips before the first stage reaches balance. t_d is
+now 40 ns at ss_hot.
+
+Oscillator: UL kickback from the wide pair
+------------------------------------------
+
+With the wide UL pair, UL fell from 85 to 6 mV at each discharge at tt. While the ramp lies above UL, the mirror
+starves the UL side, so the tail node follows the ramp, and the fall of the ramp couples through the gate of the
+UL-side device into UL. The UL comparator then fell late, which held the discharge longer. UL now holds 2 pF in place
+of 0.5 pF, and it dips no lower than 52 mV at any corner.
