@@ -118,7 +118,8 @@ few block runs confirmed each finding. The rows below give the findings whose fi
      - The UL pair is W 60, L 0.5 in four fingers (3.1 mV pair sigma from the kit's 12 mV um) on a 40 uA tail, its
        mirror W 8, L 1, and its second stage runs at twice the mirror's current density, so that it trips just below
        balance. UL holds 2 pF against the larger pair's kickback. The UH comparator, whose offset moves the duty about
-       seven times less, has a W 24 pair and a W 4, L 1 mirror. The string's resistor mismatch adds under 0.1 point.
+       seven times less, has a W 24 pair and a W 4, L 1 mirror. By the kit's matching constants, the string's
+       resistors add under 0.1 point.
        The samples now spread from 87.14 to 88.60% (sigma 0.36 points), t_d is 39.9 ns at ss_hot, and the
        oscillator draws 116 uA at tt.
      - osc_max_duty_mismatch (osc_mismatch over 30 samples at tt), osc_max_duty and osc_delay at every corner,
