@@ -2,7 +2,7 @@
 
 * Bias block and the sense amplifier, opened between D2 and the sink's gate
 XBIAS vin 0 ib_sa vin ib_sum vin vin bias
-XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp_open
+XSENSE vin 0 snsp snsn ib_sa vsns vsnr d2 g3 sense_amp_open
 
 * Kelvin tap and the sense row
 VIN vin 0 {vdd}
@@ -16,20 +16,21 @@ VRAMP ramp 0 0.1
 RRAMP ramp vramp 1k
 CSUM vsum 0 100f
 
-* Current injection at the loop probe, which sits between D2 and the sink's gate
-IPROBE 0 xsense.d2 0
+* Loop probe between D2 and the sink's gate, with the current injection at D2
+VLOOP g3 d2 0
+IPROBE 0 d2 0
 
 .control
 * Tian's method at each point: a voltage injection in the probe, then a current
 * injection at D2. The loop is taken at idle and at full scale, where the
 * sink's gm is largest. Plots ac1 to ac4 hold the four runs in this order.
-alter @v.xsense.vloop[acmag] = 1
+alter @vloop[acmag] = 1
 ac dec 50 1k 1g
-let tv = -v(xsense.d2) / v(xsense.g3)
-alter @v.xsense.vloop[acmag] = 0
+let tv = -v(d2) / v(g3)
+alter @vloop[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 1k 1g
-let ig = -i(v.xsense.vloop)
+let ig = -i(vloop)
 let ti = (1 - ig) / ig
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
@@ -41,13 +42,13 @@ let margin_idle = 180 + phase_idle
 
 alter VSENSE dc = 0.05
 alter @iprobe[acmag] = 0
-alter @v.xsense.vloop[acmag] = 1
+alter @vloop[acmag] = 1
 ac dec 50 1k 1g
-let tv = -v(xsense.d2) / v(xsense.g3)
-alter @v.xsense.vloop[acmag] = 0
+let tv = -v(d2) / v(g3)
+alter @vloop[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 1k 1g
-let ig = -i(v.xsense.vloop)
+let ig = -i(vloop)
 let ti = (1 - ig) / ig
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let loop_db = db(loop)

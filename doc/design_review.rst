@@ -110,13 +110,31 @@ its fix.
      - Failing case
      - Fix
      - Covered by
+   * - F2
+     - serious
+     - C1 discharges to about 0 V, so the low time of ON is t_d + UL/slope, and 10 mV of offset in the UL comparator
+       moves the maximum duty by about a point. The UL pair (W 6, L 0.5) and its mirror (W 1.5, L 0.5) gave about
+       15 mV of offset sigma. At trim code 8 over 30 mismatch samples at tt, the maximum duty spread from 83.71 to
+       90.74% (sigma 1.54 points), with two samples under 85%.
+     - The UL pair is W 60, L 0.5 in four fingers (3.1 mV pair sigma from the kit's 12 mV um) on a 40 uA tail, its
+       mirror W 8, L 1, and its second stage runs at twice the mirror's current density, so that it trips just below
+       balance. UL holds 2 pF against the larger pair's kickback. The UH comparator, whose offset moves the duty about
+       seven times less, has a W 24 pair and a W 4, L 1 mirror. By the kit's matching constants, the string's
+       resistors add under 0.1 point.
+       The samples now spread from 87.14 to 88.60% (sigma 0.36 points), t_d is 39.9 ns at ss_hot, and the
+       oscillator draws 116 uA at tt.
+     - osc_max_duty_mismatch (osc_mismatch over 30 samples at tt), osc_max_duty and osc_delay at every corner,
+       osc_current at tt
    * - F4
      - moderate
-     - sense_amp held a 0 V source (Vloop) for its AC bench, an ideal element inside a leaf that LVS refuses.
-     - The sink's gate is wired to D2 in the leaf. sense_loop is a command bench that copies the leaf from the
-       netlist that it is given (schematic or extracted), moves every gate on D2 to a new net and puts the probe
-       source there (scripts/loopbreak.tcl).
-     - sense_loop at every corner, tests/test_loopbreak.tcl
+     - sense_amp held a 0 V source (Vloop) and osc held VPROBE and IPROBE for their AC benches. They are ideal
+       elements inside a leaf, which LVS refuses.
+     - The leaves hold kit devices and marked wire-load estimates only. sense_loop and osc_ref are command benches
+       that copy the leaf out of the netlist under test (schematic or extracted), move every MOSFET gate on the loop
+       net (D2, FB) to a new net and put the probe between the two (scripts/loopgain.tcl). Devices are found by net
+       name, because an extracted netlist renumbers them. Each bench refuses a loop whose low-frequency phase shows
+       the wrong sign, and osc_ref an operating point with FB away from REF.
+     - sense_loop_margin and osc_reference_margin at every corner, tests/test_loopgain.tcl
    * - F5
      - moderate
      - The sense step overshot 3.07% at ff_cold (3.41% with -4 mV of offset), because the second pole, set by the

@@ -105,7 +105,8 @@ Sense amplifier: overshoot at ff_cold
 The local loop overshot a 40 mV step by 3.07% at ff_cold. A larger CC alone (0.8 pF) removed the overshoot but
 stretched the settling at ss_hot to 176 ns, and a series resistor with CC did the same. More follower current changed
 nothing. The pair now runs at 20 uA with CC at 0.72 pF, which gives at most 1.33% of overshoot and 128.5 ns of
-settling with +4 mV of offset on the schematic.
+settling with +4 mV of offset on the schematic. Once the block was drawn, D2 carried about 80 fF of wiring, and CC
+was brought back to 0.65 pF (18 um square) so that the extracted D2 holds about what the schematic had.
 
 Layout: tap ring corners
 ------------------------
@@ -136,3 +137,29 @@ offset at ss_hot, over the 150 ns of sense_settling_offset_positive (146.6 ns wi
 their trunk and farthest tap and MN2 sits at the centre of both rows, which brings D2 to 82.8 fF and the settling
 to 148.8 ns and 137.8 ns. Of what remains, 32.5 fF lies between CC's top and bottom plates outside the kit's
 capacitor model, so a future change of CC should be judged on the extracted netlist.
+
+Oscillator: maximum duty spread by comparator offset
+----------------------------------------------------
+
+Over 30 mismatch samples at tt, the maximum duty spread from 83.71 to 90.74%, with two samples under 85%. C1
+discharges to about 0 V, so the UL comparator's offset adds directly to the low time of ON, and its W 6, L 0.5 pair and
+W 1.5, L 0.5 mirror gave about 15 mV of offset sigma. The UL comparator now has a 30 um2 pair and an 8 um2 mirror, and
+the sigma of the maximum duty fell to 0.36 points (design_review.rst, F2).
+
+Oscillator: slow comparators after the first resize
+---------------------------------------------------
+
+A W 24, L 2 pair with a W 8, L 2 mirror on the same 20 uA tail took the UL comparator's delay at ss_hot from 15 to 35
+ns, and t_d to 66 ns, above the 60 ns budget. A W 60, L 1 pair was as slow. With the ramp as input, the first stage's
+output integrates from near ground up to the second stage's trip point, so the delay grows with the capacitance of
+the wider pair and falls with its current. The pair is now W 60, L 0.5 in four fingers on a 40 uA tail, and the
+second stage runs at twice the mirror's current density, so it trips before the first stage reaches balance. t_d is
+now 40 ns at ss_hot.
+
+Oscillator: UL kickback from the wide pair
+------------------------------------------
+
+With the wide UL pair, UL fell from 85 to 6 mV at each discharge at tt. While the ramp lies above UL, the mirror
+starves the UL side, so the tail node follows the ramp, and the fall of the ramp couples through the gate of the
+UL-side device into UL. The UL comparator then fell late, which held the discharge longer. UL now holds 2 pF in place
+of 0.5 pF, and it dips no lower than 52 mV at any corner.
