@@ -32,22 +32,22 @@ build/rtl/pwm_logic.vvp: rtl/pwm_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole controller at the typical corner
-typical: build
+typical: build layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # Every bench at every corner of its rows
-corners: build
+corners: build layout
 	$(SIGNOFF) sim $(CONFIG) sense_dc sense_step sense_loop osc osc_ref slope startup stage loop --samples 0
 
 # Each block's shortest bench at the crossings that the four corners leave out
-crossings: build
+crossings: build layout
 	status=0; $(SIGNOFF) sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings || status=$$?; \
 	tclsh scripts/crossings_table.tcl build/crossings doc/corners_table.rst && exit $$status
 
 # Sense offset over the mismatch samples
-mismatch: build
-	$(SIGNOFF) sim $(CONFIG) sense_offset
+mismatch: build layout
+	$(SIGNOFF) sim $(CONFIG) sense_offset osc_mismatch --corner tt
 
 # Sense amplifier layout, drawn by Magic from the project's root
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -68,18 +68,22 @@ From the signoff run that .ci/run made on a clean clone of commit e15ab86, which
 
 ## Using it
 
-You need the machine's EDA tools on PATH (ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog), the sky130A PDK
-under $PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command that judges every figure against the locked
-limits in signoff/diopcm.limits.toml.
+You need the machine's EDA tools on PATH (ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Magic, netgen and
+KLayout), the sky130A PDK under $PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command that judges every
+figure against the locked limits in signoff/diopcm.limits.toml and signoff/sense_amp.limits.toml. Only the last line
+of `signoff run` signs off: SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Netlists the leaves, compiles the logic and runs the whole controller with the bench power stage at the typical corner |
+| `make typical` | Netlists the leaves, draws the sense amplifier, compiles the logic and runs the whole controller with the bench power stage at the typical corner |
+| `make corners` | Runs every bench at every corner of its rows |
+| `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code) over 30 samples at tt; the error amplifier's offset row runs with err_amp_ac |
+| `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
+| `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
+| `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
 
-`make corners` and `make mismatch` run the same benches across process, supply and temperature and over 30 mismatch
-samples. `make layout`, `make extract`, `make model` and `make logic` are not built yet, and signoff/pending lists them
-with every other open item.
+`make model` and `make logic` are not built yet, and signoff/pending lists them with every other open item.
 
 ## The closed-loop benches
 
