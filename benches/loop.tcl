@@ -16,7 +16,7 @@ set mode [lindex $argv 0]
 switch -- $mode {
     regulation {
         set starts {preset {comp 0.9 vout 1.8}}
-        set stop_us 45
+        set stop_us 55
     }
     recovery {
         set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
@@ -85,9 +85,12 @@ foreach {name start} $starts {
     set data [file join $folder loop_$name.txt]
 
     # Start from the idle state with the preset output, inductor and COMP
-    # Cz's node takes COMP's preset too, so that COMP holds it.
+    # Cz's node takes COMP's preset too, so that COMP holds it. The runs
+    # integrate with gear, because the trapezoidal rule stopped with a timestep
+    # error in the oscillator at a maximum-duty cycle of the high start at tt.
     set commands [join [list \
         ".include \"$idle\"" \
+        ".options method=gear" \
         ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$comp" \
         ".control" \
         "save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch" \
@@ -111,6 +114,7 @@ foreach {name start} $starts {
     foreach on_time [dict get $result on_times] {
         puts [format "on_time_ns = %.2f" [expr {$on_time * 1e9}]]
     }
+    puts [format "vout_drift_mv = %.3f" [expr {$vout_drift * 1e3}]]
     puts [format "comp_v = %.4f" [dict get $result comp]]
     puts [format "vout_v = %.4f" [dict get $result vout]]
     puts [format "peak_step_pct = %.3f" [dict get $result peak_step_pct]]

@@ -210,233 +210,230 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2160 0 0 0 {name=RZ4 L=96 model=res_high_p
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l142 sig_type=std_logic lab=RZ3}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l143 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l144 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 220 0 0 {name=CZ1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 220 0 0 {name=CZ1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 190 0 0 {name=l145 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2160 250 0 0 {name=l146 sig_type=std_logic lab=GND}
-T {Cz, three 7.2 pF units, zero near 19 kHz at tt} 2200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 440 0 0 {name=CZ2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+T {Cz, two 6.8 pF units, zero near 30 kHz at tt} 2200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 440 0 0 {name=CZ2 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 410 0 0 {name=l147 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2160 470 0 0 {name=l148 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 660 0 0 {name=CZ3 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 630 0 0 {name=l149 sig_type=std_logic lab=NZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 660 0 0 {name=CP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 630 0 0 {name=l149 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 2160 690 0 0 {name=l150 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 880 0 0 {name=CP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2160 850 0 0 {name=l151 sig_type=std_logic lab=COMP}
-C {devices/lab_pin.sym} 2160 910 0 0 {name=l152 sig_type=std_logic lab=GND}
-T {Cp, 0.2 pF, with the clamp and cascode drains it filters the ripple} 2200 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 1100 0 0 {name=MQ1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1070 0 1 {name=l153 sig_type=std_logic lab=TQ}
-C {devices/lab_pin.sym} 2140 1100 0 0 {name=l154 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2180 1130 0 1 {name=l155 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 2180 1100 0 1 {name=l156 sig_type=std_logic lab=GND}
-T {1 uA} 2200 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2520 0 0 0 {name=MQ2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 -30 0 1 {name=l157 sig_type=std_logic lab=DQ}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l158 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2540 30 0 1 {name=l159 sig_type=std_logic lab=TQ}
-C {devices/lab_pin.sym} 2540 0 0 1 {name=l160 sig_type=std_logic lab=GND}
-T {clamp level driver} 2560 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2520 220 0 0 {name=MQ3 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 190 0 1 {name=l161 sig_type=std_logic lab=GQ}
-C {devices/lab_pin.sym} 2500 220 0 0 {name=l162 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 2540 250 0 1 {name=l163 sig_type=std_logic lab=TQ}
-C {devices/lab_pin.sym} 2540 220 0 1 {name=l164 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 440 0 0 {name=MQ4 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 410 0 1 {name=l165 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 2500 440 0 0 {name=l166 sig_type=std_logic lab=DQ}
-C {devices/lab_pin.sym} 2540 470 0 1 {name=l167 sig_type=std_logic lab=DQ}
-C {devices/lab_pin.sym} 2540 440 0 1 {name=l168 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 660 0 0 {name=MQ5 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 630 0 1 {name=l169 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 2500 660 0 0 {name=l170 sig_type=std_logic lab=DQ}
-C {devices/lab_pin.sym} 2540 690 0 1 {name=l171 sig_type=std_logic lab=GQ}
-C {devices/lab_pin.sym} 2540 660 0 1 {name=l172 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 880 0 0 {name=CQ1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 850 0 0 {name=l173 sig_type=std_logic lab=GQ}
-C {devices/lab_pin.sym} 2520 910 0 0 {name=l174 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2520 1100 0 0 {name=MQ6 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1070 0 1 {name=l175 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 2500 1100 0 0 {name=l176 sig_type=std_logic lab=GQ}
-C {devices/lab_pin.sym} 2540 1130 0 1 {name=l177 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 2540 1100 0 1 {name=l178 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 0 0 0 {name=RL1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 -30 0 0 {name=l179 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 2880 30 0 0 {name=l180 sig_type=std_logic lab=RL1}
-C {devices/lab_pin.sym} 2860 0 0 0 {name=l181 sig_type=std_logic lab=GND}
-T {30 units of 20 kohm, H = 30/14 REF} 2920 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 220 0 0 {name=RL2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 190 0 0 {name=l182 sig_type=std_logic lab=RL1}
-C {devices/lab_pin.sym} 2880 250 0 0 {name=l183 sig_type=std_logic lab=RL2}
-C {devices/lab_pin.sym} 2860 220 0 0 {name=l184 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 440 0 0 {name=RL3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 410 0 0 {name=l185 sig_type=std_logic lab=RL2}
-C {devices/lab_pin.sym} 2880 470 0 0 {name=l186 sig_type=std_logic lab=RL3}
-C {devices/lab_pin.sym} 2860 440 0 0 {name=l187 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 660 0 0 {name=RL4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 630 0 0 {name=l188 sig_type=std_logic lab=RL3}
-C {devices/lab_pin.sym} 2880 690 0 0 {name=l189 sig_type=std_logic lab=RL4}
-C {devices/lab_pin.sym} 2860 660 0 0 {name=l190 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 880 0 0 {name=RL5 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 850 0 0 {name=l191 sig_type=std_logic lab=RL4}
-C {devices/lab_pin.sym} 2880 910 0 0 {name=l192 sig_type=std_logic lab=RL5}
-C {devices/lab_pin.sym} 2860 880 0 0 {name=l193 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 1100 0 0 {name=RL6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 1070 0 0 {name=l194 sig_type=std_logic lab=RL5}
-C {devices/lab_pin.sym} 2880 1130 0 0 {name=l195 sig_type=std_logic lab=RL6}
-C {devices/lab_pin.sym} 2860 1100 0 0 {name=l196 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 0 0 0 {name=RL7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 -30 0 0 {name=l197 sig_type=std_logic lab=RL6}
-C {devices/lab_pin.sym} 3240 30 0 0 {name=l198 sig_type=std_logic lab=RL7}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l199 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 220 0 0 {name=RL8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 190 0 0 {name=l200 sig_type=std_logic lab=RL7}
-C {devices/lab_pin.sym} 3240 250 0 0 {name=l201 sig_type=std_logic lab=RL8}
-C {devices/lab_pin.sym} 3220 220 0 0 {name=l202 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 440 0 0 {name=RL9 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 410 0 0 {name=l203 sig_type=std_logic lab=RL8}
-C {devices/lab_pin.sym} 3240 470 0 0 {name=l204 sig_type=std_logic lab=RL9}
-C {devices/lab_pin.sym} 3220 440 0 0 {name=l205 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 660 0 0 {name=RL10 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 630 0 0 {name=l206 sig_type=std_logic lab=RL9}
-C {devices/lab_pin.sym} 3240 690 0 0 {name=l207 sig_type=std_logic lab=RL10}
-C {devices/lab_pin.sym} 3220 660 0 0 {name=l208 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 880 0 0 {name=RL11 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 850 0 0 {name=l209 sig_type=std_logic lab=RL10}
-C {devices/lab_pin.sym} 3240 910 0 0 {name=l210 sig_type=std_logic lab=RL11}
-C {devices/lab_pin.sym} 3220 880 0 0 {name=l211 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3240 1100 0 0 {name=RL12 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3240 1070 0 0 {name=l212 sig_type=std_logic lab=RL11}
-C {devices/lab_pin.sym} 3240 1130 0 0 {name=l213 sig_type=std_logic lab=RL12}
-C {devices/lab_pin.sym} 3220 1100 0 0 {name=l214 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 0 0 0 {name=RL13 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l215 sig_type=std_logic lab=RL12}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l216 sig_type=std_logic lab=RL13}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l217 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 220 0 0 {name=RL14 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 190 0 0 {name=l218 sig_type=std_logic lab=RL13}
-C {devices/lab_pin.sym} 3600 250 0 0 {name=l219 sig_type=std_logic lab=RL14}
-C {devices/lab_pin.sym} 3580 220 0 0 {name=l220 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 440 0 0 {name=RL15 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 410 0 0 {name=l221 sig_type=std_logic lab=RL14}
-C {devices/lab_pin.sym} 3600 470 0 0 {name=l222 sig_type=std_logic lab=RL15}
-C {devices/lab_pin.sym} 3580 440 0 0 {name=l223 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 660 0 0 {name=RL16 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 630 0 0 {name=l224 sig_type=std_logic lab=RL15}
-C {devices/lab_pin.sym} 3600 690 0 0 {name=l225 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 3580 660 0 0 {name=l226 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 880 0 0 {name=RL17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 850 0 0 {name=l227 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 3600 910 0 0 {name=l228 sig_type=std_logic lab=RL17}
-C {devices/lab_pin.sym} 3580 880 0 0 {name=l229 sig_type=std_logic lab=GND}
-T {T1 = REF} 3640 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 1100 0 0 {name=RL18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 1070 0 0 {name=l230 sig_type=std_logic lab=RL17}
-C {devices/lab_pin.sym} 3600 1130 0 0 {name=l231 sig_type=std_logic lab=RL18}
-C {devices/lab_pin.sym} 3580 1100 0 0 {name=l232 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 0 0 0 {name=RL19 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 -30 0 0 {name=l233 sig_type=std_logic lab=RL18}
-C {devices/lab_pin.sym} 3960 30 0 0 {name=l234 sig_type=std_logic lab=RL19}
-C {devices/lab_pin.sym} 3940 0 0 0 {name=l235 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 220 0 0 {name=RL20 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 190 0 0 {name=l236 sig_type=std_logic lab=RL19}
-C {devices/lab_pin.sym} 3960 250 0 0 {name=l237 sig_type=std_logic lab=RL20}
-C {devices/lab_pin.sym} 3940 220 0 0 {name=l238 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 440 0 0 {name=RL21 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 410 0 0 {name=l239 sig_type=std_logic lab=RL20}
-C {devices/lab_pin.sym} 3960 470 0 0 {name=l240 sig_type=std_logic lab=RL21}
-C {devices/lab_pin.sym} 3940 440 0 0 {name=l241 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 660 0 0 {name=RL22 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 630 0 0 {name=l242 sig_type=std_logic lab=RL21}
-C {devices/lab_pin.sym} 3960 690 0 0 {name=l243 sig_type=std_logic lab=RL22}
-C {devices/lab_pin.sym} 3940 660 0 0 {name=l244 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 880 0 0 {name=RL23 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 850 0 0 {name=l245 sig_type=std_logic lab=RL22}
-C {devices/lab_pin.sym} 3960 910 0 0 {name=l246 sig_type=std_logic lab=RL23}
-C {devices/lab_pin.sym} 3940 880 0 0 {name=l247 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 1100 0 0 {name=RL24 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3960 1070 0 0 {name=l248 sig_type=std_logic lab=RL23}
-C {devices/lab_pin.sym} 3960 1130 0 0 {name=l249 sig_type=std_logic lab=RL24}
-C {devices/lab_pin.sym} 3940 1100 0 0 {name=l250 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 0 0 0 {name=RL25 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 -30 0 0 {name=l251 sig_type=std_logic lab=RL24}
-C {devices/lab_pin.sym} 4320 30 0 0 {name=l252 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 4300 0 0 0 {name=l253 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 220 0 0 {name=RL26 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 190 0 0 {name=l254 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 4320 250 0 0 {name=l255 sig_type=std_logic lab=RL26}
-C {devices/lab_pin.sym} 4300 220 0 0 {name=l256 sig_type=std_logic lab=GND}
-T {T2 = 5/14 REF} 4360 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 440 0 0 {name=RL27 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 410 0 0 {name=l257 sig_type=std_logic lab=RL26}
-C {devices/lab_pin.sym} 4320 470 0 0 {name=l258 sig_type=std_logic lab=RL27}
-C {devices/lab_pin.sym} 4300 440 0 0 {name=l259 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 660 0 0 {name=RL28 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 630 0 0 {name=l260 sig_type=std_logic lab=RL27}
-C {devices/lab_pin.sym} 4320 690 0 0 {name=l261 sig_type=std_logic lab=RL28}
-C {devices/lab_pin.sym} 4300 660 0 0 {name=l262 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 880 0 0 {name=RL29 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 850 0 0 {name=l263 sig_type=std_logic lab=RL28}
-C {devices/lab_pin.sym} 4320 910 0 0 {name=l264 sig_type=std_logic lab=RL29}
-C {devices/lab_pin.sym} 4300 880 0 0 {name=l265 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4320 1100 0 0 {name=RL30 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4320 1070 0 0 {name=l266 sig_type=std_logic lab=RL29}
-C {devices/lab_pin.sym} 4320 1130 0 0 {name=l267 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 4300 1100 0 0 {name=l268 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 0 0 0 {name=MH1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 -30 0 1 {name=l269 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 4660 0 0 0 {name=l270 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 4700 30 0 1 {name=l271 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 4700 0 0 1 {name=l272 sig_type=std_logic lab=H}
-T {upper clamp replica} 4720 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 220 0 0 {name=MH2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 190 0 1 {name=l273 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 4660 220 0 0 {name=l274 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 4700 250 0 1 {name=l275 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 4700 220 0 1 {name=l276 sig_type=std_logic lab=GND}
-T {1 uA} 4720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 440 0 0 {name=MH3 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 410 0 1 {name=l277 sig_type=std_logic lab=COMP}
-C {devices/lab_pin.sym} 4660 440 0 0 {name=l278 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 4700 470 0 1 {name=l279 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 4700 440 0 1 {name=l280 sig_type=std_logic lab=COMP}
-T {upper clamp} 4720 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 660 0 0 {name=ML1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 630 0 1 {name=l281 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 4660 660 0 0 {name=l282 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 4700 690 0 1 {name=l283 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 4700 660 0 1 {name=l284 sig_type=std_logic lab=VIN}
-T {1 uA} 4720 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 880 0 0 {name=ML2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 850 0 1 {name=l285 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 4660 880 0 0 {name=l286 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 4700 910 0 1 {name=l287 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 4700 880 0 1 {name=l288 sig_type=std_logic lab=GND}
-T {lower clamp replica} 4720 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 1100 0 0 {name=ML3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 1070 0 1 {name=l289 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 4660 1100 0 0 {name=l290 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 4700 1130 0 1 {name=l291 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 4700 1100 0 1 {name=l292 sig_type=std_logic lab=GND}
-T {takes the replica current back out of the string} 4720 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5040 0 0 0 {name=ML4 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 5060 -30 0 1 {name=l293 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 5020 0 0 0 {name=l294 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 5060 30 0 1 {name=l295 sig_type=std_logic lab=COMP}
-C {devices/lab_pin.sym} 5060 0 0 1 {name=l296 sig_type=std_logic lab=GND}
-T {lower clamp} 5080 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5040 220 0 0 {name=CW_DR m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5040 190 0 0 {name=l297 sig_type=std_logic lab=DR}
+T {Cp, 0.2 pF, with the clamp and cascode drains it filters the ripple} 2200 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 880 0 0 {name=MQ1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 850 0 1 {name=l151 sig_type=std_logic lab=TQ}
+C {devices/lab_pin.sym} 2140 880 0 0 {name=l152 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2180 910 0 1 {name=l153 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2180 880 0 1 {name=l154 sig_type=std_logic lab=GND}
+T {1 uA} 2200 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2160 1100 0 0 {name=MQ2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1070 0 1 {name=l155 sig_type=std_logic lab=DQ}
+C {devices/lab_pin.sym} 2140 1100 0 0 {name=l156 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2180 1130 0 1 {name=l157 sig_type=std_logic lab=TQ}
+C {devices/lab_pin.sym} 2180 1100 0 1 {name=l158 sig_type=std_logic lab=GND}
+T {clamp level driver} 2200 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2520 0 0 0 {name=MQ3 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -30 0 1 {name=l159 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=l160 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 2540 30 0 1 {name=l161 sig_type=std_logic lab=TQ}
+C {devices/lab_pin.sym} 2540 0 0 1 {name=l162 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 220 0 0 {name=MQ4 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 190 0 1 {name=l163 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2500 220 0 0 {name=l164 sig_type=std_logic lab=DQ}
+C {devices/lab_pin.sym} 2540 250 0 1 {name=l165 sig_type=std_logic lab=DQ}
+C {devices/lab_pin.sym} 2540 220 0 1 {name=l166 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 440 0 0 {name=MQ5 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 410 0 1 {name=l167 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2500 440 0 0 {name=l168 sig_type=std_logic lab=DQ}
+C {devices/lab_pin.sym} 2540 470 0 1 {name=l169 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 2540 440 0 1 {name=l170 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 660 0 0 {name=CQ1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 630 0 0 {name=l171 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 2520 690 0 0 {name=l172 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2520 880 0 0 {name=MQ6 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 2540 850 0 1 {name=l173 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2500 880 0 0 {name=l174 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 2540 910 0 1 {name=l175 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 2540 880 0 1 {name=l176 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2520 1100 0 0 {name=RL1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 1070 0 0 {name=l177 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 2520 1130 0 0 {name=l178 sig_type=std_logic lab=RL1}
+C {devices/lab_pin.sym} 2500 1100 0 0 {name=l179 sig_type=std_logic lab=GND}
+T {30 units of 20 kohm, H = 30/14 REF} 2560 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 0 0 0 {name=RL2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 -30 0 0 {name=l180 sig_type=std_logic lab=RL1}
+C {devices/lab_pin.sym} 2880 30 0 0 {name=l181 sig_type=std_logic lab=RL2}
+C {devices/lab_pin.sym} 2860 0 0 0 {name=l182 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 220 0 0 {name=RL3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 190 0 0 {name=l183 sig_type=std_logic lab=RL2}
+C {devices/lab_pin.sym} 2880 250 0 0 {name=l184 sig_type=std_logic lab=RL3}
+C {devices/lab_pin.sym} 2860 220 0 0 {name=l185 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 440 0 0 {name=RL4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 410 0 0 {name=l186 sig_type=std_logic lab=RL3}
+C {devices/lab_pin.sym} 2880 470 0 0 {name=l187 sig_type=std_logic lab=RL4}
+C {devices/lab_pin.sym} 2860 440 0 0 {name=l188 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 660 0 0 {name=RL5 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 630 0 0 {name=l189 sig_type=std_logic lab=RL4}
+C {devices/lab_pin.sym} 2880 690 0 0 {name=l190 sig_type=std_logic lab=RL5}
+C {devices/lab_pin.sym} 2860 660 0 0 {name=l191 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 880 0 0 {name=RL6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 850 0 0 {name=l192 sig_type=std_logic lab=RL5}
+C {devices/lab_pin.sym} 2880 910 0 0 {name=l193 sig_type=std_logic lab=RL6}
+C {devices/lab_pin.sym} 2860 880 0 0 {name=l194 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2880 1100 0 0 {name=RL7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2880 1070 0 0 {name=l195 sig_type=std_logic lab=RL6}
+C {devices/lab_pin.sym} 2880 1130 0 0 {name=l196 sig_type=std_logic lab=RL7}
+C {devices/lab_pin.sym} 2860 1100 0 0 {name=l197 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 0 0 0 {name=RL8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 -30 0 0 {name=l198 sig_type=std_logic lab=RL7}
+C {devices/lab_pin.sym} 3240 30 0 0 {name=l199 sig_type=std_logic lab=RL8}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l200 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 220 0 0 {name=RL9 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 190 0 0 {name=l201 sig_type=std_logic lab=RL8}
+C {devices/lab_pin.sym} 3240 250 0 0 {name=l202 sig_type=std_logic lab=RL9}
+C {devices/lab_pin.sym} 3220 220 0 0 {name=l203 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 440 0 0 {name=RL10 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 410 0 0 {name=l204 sig_type=std_logic lab=RL9}
+C {devices/lab_pin.sym} 3240 470 0 0 {name=l205 sig_type=std_logic lab=RL10}
+C {devices/lab_pin.sym} 3220 440 0 0 {name=l206 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 660 0 0 {name=RL11 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 630 0 0 {name=l207 sig_type=std_logic lab=RL10}
+C {devices/lab_pin.sym} 3240 690 0 0 {name=l208 sig_type=std_logic lab=RL11}
+C {devices/lab_pin.sym} 3220 660 0 0 {name=l209 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 880 0 0 {name=RL12 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 850 0 0 {name=l210 sig_type=std_logic lab=RL11}
+C {devices/lab_pin.sym} 3240 910 0 0 {name=l211 sig_type=std_logic lab=RL12}
+C {devices/lab_pin.sym} 3220 880 0 0 {name=l212 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3240 1100 0 0 {name=RL13 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3240 1070 0 0 {name=l213 sig_type=std_logic lab=RL12}
+C {devices/lab_pin.sym} 3240 1130 0 0 {name=l214 sig_type=std_logic lab=RL13}
+C {devices/lab_pin.sym} 3220 1100 0 0 {name=l215 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 0 0 0 {name=RL14 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l216 sig_type=std_logic lab=RL13}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l217 sig_type=std_logic lab=RL14}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l218 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 220 0 0 {name=RL15 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 190 0 0 {name=l219 sig_type=std_logic lab=RL14}
+C {devices/lab_pin.sym} 3600 250 0 0 {name=l220 sig_type=std_logic lab=RL15}
+C {devices/lab_pin.sym} 3580 220 0 0 {name=l221 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 440 0 0 {name=RL16 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 410 0 0 {name=l222 sig_type=std_logic lab=RL15}
+C {devices/lab_pin.sym} 3600 470 0 0 {name=l223 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 3580 440 0 0 {name=l224 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 660 0 0 {name=RL17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 630 0 0 {name=l225 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 3600 690 0 0 {name=l226 sig_type=std_logic lab=RL17}
+C {devices/lab_pin.sym} 3580 660 0 0 {name=l227 sig_type=std_logic lab=GND}
+T {T1 = REF} 3640 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 880 0 0 {name=RL18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 850 0 0 {name=l228 sig_type=std_logic lab=RL17}
+C {devices/lab_pin.sym} 3600 910 0 0 {name=l229 sig_type=std_logic lab=RL18}
+C {devices/lab_pin.sym} 3580 880 0 0 {name=l230 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 1100 0 0 {name=RL19 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 1070 0 0 {name=l231 sig_type=std_logic lab=RL18}
+C {devices/lab_pin.sym} 3600 1130 0 0 {name=l232 sig_type=std_logic lab=RL19}
+C {devices/lab_pin.sym} 3580 1100 0 0 {name=l233 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 0 0 0 {name=RL20 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 -30 0 0 {name=l234 sig_type=std_logic lab=RL19}
+C {devices/lab_pin.sym} 3960 30 0 0 {name=l235 sig_type=std_logic lab=RL20}
+C {devices/lab_pin.sym} 3940 0 0 0 {name=l236 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 220 0 0 {name=RL21 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 190 0 0 {name=l237 sig_type=std_logic lab=RL20}
+C {devices/lab_pin.sym} 3960 250 0 0 {name=l238 sig_type=std_logic lab=RL21}
+C {devices/lab_pin.sym} 3940 220 0 0 {name=l239 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 440 0 0 {name=RL22 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 410 0 0 {name=l240 sig_type=std_logic lab=RL21}
+C {devices/lab_pin.sym} 3960 470 0 0 {name=l241 sig_type=std_logic lab=RL22}
+C {devices/lab_pin.sym} 3940 440 0 0 {name=l242 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 660 0 0 {name=RL23 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 630 0 0 {name=l243 sig_type=std_logic lab=RL22}
+C {devices/lab_pin.sym} 3960 690 0 0 {name=l244 sig_type=std_logic lab=RL23}
+C {devices/lab_pin.sym} 3940 660 0 0 {name=l245 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 880 0 0 {name=RL24 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 850 0 0 {name=l246 sig_type=std_logic lab=RL23}
+C {devices/lab_pin.sym} 3960 910 0 0 {name=l247 sig_type=std_logic lab=RL24}
+C {devices/lab_pin.sym} 3940 880 0 0 {name=l248 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 1100 0 0 {name=RL25 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3960 1070 0 0 {name=l249 sig_type=std_logic lab=RL24}
+C {devices/lab_pin.sym} 3960 1130 0 0 {name=l250 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 3940 1100 0 0 {name=l251 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 0 0 0 {name=RL26 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 -30 0 0 {name=l252 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 4320 30 0 0 {name=l253 sig_type=std_logic lab=RL26}
+C {devices/lab_pin.sym} 4300 0 0 0 {name=l254 sig_type=std_logic lab=GND}
+T {T2 = 5/14 REF} 4360 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 220 0 0 {name=RL27 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 190 0 0 {name=l255 sig_type=std_logic lab=RL26}
+C {devices/lab_pin.sym} 4320 250 0 0 {name=l256 sig_type=std_logic lab=RL27}
+C {devices/lab_pin.sym} 4300 220 0 0 {name=l257 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 440 0 0 {name=RL28 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 410 0 0 {name=l258 sig_type=std_logic lab=RL27}
+C {devices/lab_pin.sym} 4320 470 0 0 {name=l259 sig_type=std_logic lab=RL28}
+C {devices/lab_pin.sym} 4300 440 0 0 {name=l260 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 660 0 0 {name=RL29 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 630 0 0 {name=l261 sig_type=std_logic lab=RL28}
+C {devices/lab_pin.sym} 4320 690 0 0 {name=l262 sig_type=std_logic lab=RL29}
+C {devices/lab_pin.sym} 4300 660 0 0 {name=l263 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4320 880 0 0 {name=RL30 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4320 850 0 0 {name=l264 sig_type=std_logic lab=RL29}
+C {devices/lab_pin.sym} 4320 910 0 0 {name=l265 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 4300 880 0 0 {name=l266 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4320 1100 0 0 {name=MH1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4340 1070 0 1 {name=l267 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 4300 1100 0 0 {name=l268 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 4340 1130 0 1 {name=l269 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 4340 1100 0 1 {name=l270 sig_type=std_logic lab=H}
+T {upper clamp replica} 4360 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 0 0 0 {name=MH2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 -30 0 1 {name=l271 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 4660 0 0 0 {name=l272 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 4700 30 0 1 {name=l273 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 4700 0 0 1 {name=l274 sig_type=std_logic lab=GND}
+T {1 uA} 4720 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 220 0 0 {name=MH3 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 190 0 1 {name=l275 sig_type=std_logic lab=COMP}
+C {devices/lab_pin.sym} 4660 220 0 0 {name=l276 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 4700 250 0 1 {name=l277 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 4700 220 0 1 {name=l278 sig_type=std_logic lab=COMP}
+T {upper clamp} 4720 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 440 0 0 {name=ML1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 410 0 1 {name=l279 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 4660 440 0 0 {name=l280 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 4700 470 0 1 {name=l281 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 4700 440 0 1 {name=l282 sig_type=std_logic lab=VIN}
+T {1 uA} 4720 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 660 0 0 {name=ML2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 630 0 1 {name=l283 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 4660 660 0 0 {name=l284 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 4700 690 0 1 {name=l285 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 4700 660 0 1 {name=l286 sig_type=std_logic lab=GND}
+T {lower clamp replica} 4720 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 880 0 0 {name=ML3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 850 0 1 {name=l287 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 4660 880 0 0 {name=l288 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 4700 910 0 1 {name=l289 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 4700 880 0 1 {name=l290 sig_type=std_logic lab=GND}
+T {takes the replica current back out of the string} 4720 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4680 1100 0 0 {name=ML4 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 1070 0 1 {name=l291 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 4660 1100 0 0 {name=l292 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 4700 1130 0 1 {name=l293 sig_type=std_logic lab=COMP}
+C {devices/lab_pin.sym} 4700 1100 0 1 {name=l294 sig_type=std_logic lab=GND}
+T {lower clamp} 4720 1030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5040 0 0 0 {name=CW_DR m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5040 -30 0 0 {name=l295 sig_type=std_logic lab=DR}
+C {devices/lab_pin.sym} 5040 30 0 0 {name=l296 sig_type=std_logic lab=GND}
+T {estimated wire load} 5080 -70 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5040 220 0 0 {name=CW_DF m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5040 190 0 0 {name=l297 sig_type=std_logic lab=DF}
 C {devices/lab_pin.sym} 5040 250 0 0 {name=l298 sig_type=std_logic lab=GND}
 T {estimated wire load} 5080 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5040 440 0 0 {name=CW_DF m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5040 410 0 0 {name=l299 sig_type=std_logic lab=DF}
+C {devices/capa.sym} 5040 440 0 0 {name=CW_PD m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5040 410 0 0 {name=l299 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 5040 470 0 0 {name=l300 sig_type=std_logic lab=GND}
 T {estimated wire load} 5080 370 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5040 660 0 0 {name=CW_PD m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5040 630 0 0 {name=l301 sig_type=std_logic lab=PD}
+C {devices/capa.sym} 5040 660 0 0 {name=CW_GQ m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5040 630 0 0 {name=l301 sig_type=std_logic lab=GQ}
 C {devices/lab_pin.sym} 5040 690 0 0 {name=l302 sig_type=std_logic lab=GND}
 T {estimated wire load} 5080 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5040 880 0 0 {name=CW_GQ m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 5040 850 0 0 {name=l303 sig_type=std_logic lab=GQ}
-C {devices/lab_pin.sym} 5040 910 0 0 {name=l304 sig_type=std_logic lab=GND}
-T {estimated wire load} 5080 810 0 0 0.2 0.2 {}
