@@ -93,3 +93,41 @@ finding below was worked as a concrete case, and the plan was fixed before any c
        Every run judges the last 20 cycles only when VOUT and COMP drift by less than 5 mV and 20 mV between their
        two halves, and fails otherwise.
      - loop, loop_recovery (regulation_after_wrong_start), tests/test_cycles.tcl
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every leaf as transistors and the logic in d_cosim, was read as netlists and waveforms by a
+reviewer hunting faults between the parts, with a few block runs to confirm them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The error amplifier set its Gm near 10 uS with a 118 kohm resistor between the sources of its input pair, so
+       every fold-current mismatch reached the input divided by about 100 kohm. err_amp_ac over 30 mismatch samples at
+       tt gave -72.5 to +37.2 mV (sigma 25.8 mV), and 12 of the 30 exceeded the 24 mV that the regulation row allows
+       at FB.
+     - No degeneration. A 400 um2 PMOS pair at high overdrive, NMOS and PMOS mirrors of stacked units with cascoded
+       drains, and the Gm halved after the pair by 2:1 mirrors. The 30 samples now give -2.06 to +4.11 mV (sigma
+       1.35 mV).
+     - err_amp_offset (err_amp_ac.offset_mv within 8 mV, 30 samples at tt), run /work/runs/ea/fin/ea_mm
+   * - F3
+     - serious
+     - The voltage loop crossed over at 26 to 29 kHz with its zero (43 kHz) above the crossover, and COMP moved at
+       0.046 V/us with FB 0.1 V off REF. From the mid-range start at ss_hot VOUT fell to 1.557 V and still drifted
+       after 45 us, and the low start there never settled within 60 us.
+     - Gm Rz near 3.4 puts the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, with the zero at 23 to
+       40 kHz, below the crossover at every corner (doc/voltage_loop.rst). The low start at ss_hot now settles at
+       1.797 V with 0.58 mV of drift. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
+       0.1 V off REF stay open, because with the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us
+       at ss_hot.
+     - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open), runs
+       /work/runs/ea/fin/reg_CORNER, fin/rec_ssh, rec2/tt and fin/slew_CORNER

@@ -98,3 +98,49 @@ From COMP at 0.3 V and VOUT 3% high at ss_hot, the output falls to 1.26 V, is ba
 then still wanders by about 6 mV with a period of roughly 12 us. The recovery run's settling check rejects it at 60 us,
 so the row regulation_after_wrong_start stays open there. The cause is not found yet. The voltage loop's phase margin
 at ss_hot, which the model is to give, is the first thing to look at.
+
+Error amplifier: offset from the degenerated pair
+-------------------------------------------------
+
+The first error amplifier set its Gm near 10 uS with 118 kohm between the sources of its input pair. Every mismatch of
+the fold currents then reached the input through about 100 kohm, and 30 mismatch samples at tt gave -72.5 to +37.2 mV.
+The pair is now undegenerated, 400 um2, at high overdrive, and the Gm is halved after it by 2:1 mirrors of stacked,
+cascoded units, so mirror errors are referred to the input through the pair's full gm. The same samples give -2.05 to
++4.12 mV.
+
+Voltage loop: slow tail from Cz
+-------------------------------
+
+With the zero moved below the crossover (Cz = 21.7 pF, zero 14.5 kHz at ss_hot), the regulation run at ss_hot still
+drifted by 18.8 mV over its last 20 cycles at 45 us. COMP reached its final 1.36 V within 10 us, but Cz had started at
+the preset 0.9 V, and the loop holds COMP at its final value through Rz with a FB error of (COMP - Cz)/(Gm Rz) until Cz
+has charged. That error decays with Rz Cz, 11 us at ss_hot. Cz is now 13.5 pF, which brings Rz Cz to 6.8 us at ss_hot
+and costs phase margin at ff_cold, where the estimate is short of 45 degrees whatever the zero (doc/voltage_loop.rst).
+
+Voltage loop: limit cycle with a slew boost onto Cz
+---------------------------------------------------
+
+A boost that charged Cz directly once the FB error passed about 40 mV (a ratio detector on the two branch currents,
+gain 24 on the excess) raised COMP's rate with FB 0.1 V off REF to 0.24 V/us at ss_hot, with Cz at 21.7 pF, where the
+amplifier alone gave 0.047 V/us at tt. In the regulation run at tt it drove the loop into a limit cycle between the
+COMP clamps with a period of about 22 us, because beyond the dead zone the integral gain put the effective zero far
+above the crossover. It also wound Cz past the COMP clamp until
+Cz had clamps of its own. The boost was removed. With the zero below a crossover of 50 kHz at ss_hot, COMP cannot move
+faster than 0.1 V times Gm Rz times 2 pi fz, about 0.1 V/us at 0.1 V of FB error, so the 0.2 V/us slew row stays open.
+
+Error amplifier: slew bench that did not separate the designs
+-------------------------------------------------------------
+
+The first slew bench stepped FB by 0.4 V each side of REF. The first-cut amplifier also read 0.20 to 0.29 V/us there,
+because its degenerated pair is linear up to about its tail current, so the bench missed the 0.05 V/us that the review
+measured with FB 0.1 V off REF. The bench now steps FB by 0.1 V each side, and the first-cut amplifier reads
+0.046 V/us at tt on it.
+
+Loop bench: timestep error at a maximum-duty cycle
+--------------------------------------------------
+
+With the new error amplifier the recovery run's high start at tt stopped at 2.16 us with "timestep too small" on the
+oscillator's probe source. The amplifier leaves the idle state saturated (VOUT is 0 V there), so in the first 100 ns
+it drives COMP from its preset to the upper clamp through Rz, and the first cycles run to maximum duty. The step
+failed where the oscillator's maximum-duty pulse met the comparator's trip. The same deck to 2.4 us runs through with
+gear integration and with a 1 ns step, so the loop runs now integrate with gear.

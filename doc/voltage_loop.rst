@@ -1,0 +1,319 @@
+Voltage loop
+============
+
+The voltage loop compares FB with REF (0.808 V) in the error amplifier and sets COMP, the peak current that the current
+loop asks for. FB comes from a 992 kohm and 808 kohm divider (445 kohm seen from FB), so VOUT = 1.8 V at balance. The
+error amplifier is a transconductor whose output current flows into a type-II network on COMP: Rz in series with Cz to
+GND, and Cp from COMP to GND. A clamp holds COMP between about 0.3 and 1.7 V, inside the 0.2 to 1.8 V that the PWM
+comparator accepts.
+
+Error amplifier
+---------------
+
+The input pair is two PMOS devices of W = 20 um and L = 20 um in their own n-well, biased at 5 uA each from a 10 uA
+tail. Their area keeps the offset sigma near 1.2 mV, and their high overdrive (gm/I near 3.4 at tt) gives the pair a
+wide linear input range. Each drain feeds an NMOS diode of two stacked units, and the transconductance is halved after
+the pair by mirrors that copy the diode current 2:1. The REF side sinks from COMP directly, the FB side through a 1:1
+PMOS mirror, so COMP rises when FB falls. Every mirror is a stacked pair with an effective length of 40 um, and every
+mirror drain is held at the same voltage by a cascode, so neither random nor systematic mirror errors add much to the
+pair's own offset. The PMOS cascodes sit in their own n-wells with the bulk on their source, so their drain leakage
+stays inside the branch at 125 C.
+
+.. list-table:: err_amp ports
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - VIN, GND
+     - Supply, 3.0 to 5.5 V
+   * - IB
+     - Bias input, sinks 5 uA into the bias block
+   * - FB, REF
+     - Feedback and reference inputs, 0.808 V in regulation
+   * - COMP
+     - Output into the type-II network and the PWM comparator
+
+No resistor degenerates the pair. An error in a mirror current is referred to the input through the full gm of the pair,
+not through a resistor.
+
+.. list-table:: Error amplifier, err_amp_ac (runs /work/runs/ea/fin/ea_CORNER and fin/ea_mm, and f1_CORNER for the offset spread away from tt)
+   :header-rows: 1
+
+   * - Corner
+     - Gm (uS)
+     - Output resistance (Mohm)
+     - Supply (uA)
+     - COMP clamp, low and high (V)
+     - Offset over 30 samples (mV)
+   * - tt
+     - 8.82
+     - 732
+     - 38.3
+     - 0.319, 1.726
+     - -2.06 to 4.11
+   * - ss_cold
+     - 7.43
+     - 1180
+     - 20.9
+     - 0.293, 1.704
+     - -2.60 to 3.39
+   * - ss_hot
+     - 7.10
+     - 716
+     - 35.3
+     - 0.323, 1.672
+     - -2.68 to 3.34
+   * - ff_cold
+     - 10.66
+     - 641
+     - 40.6
+     - 0.317, 1.745
+     - -0.33 to 6.04
+
+The offset row (err_amp_offset, every one of 30 samples within 8 mV) is judged at tt, where the samples give a sigma of
+1.35 mV. The other corners are shown for information. Their 30-sample runs were made before Cz was reduced, which does
+not enter any of these figures. At ff_cold about 2.5 mV of the offset is systematic.
+
+Compensation
+------------
+
+Above the load pole (6 ohm and 2.2 uF, 12 kHz) the loop gain falls as 1/f, and the crossover is close to
+
+.. math::
+
+   f_c = \frac{0.449 \, G_m R_z}{2 \pi R_i C_{out}}
+
+where 0.449 is the divider ratio and Ri is the current loop's transresistance, 25 times the on-resistance of the
+high-side switch. Ri is highest at ss_hot with VIN = 3.0 V and lowest at ff_cold with VIN = 5.5 V. Gm and Rz both
+follow the corner, and their product moves much less than either, because the tail current comes from the constant-gm
+bias, whose reference is the same resistor type as Rz. Gm Rz is 3.21 at ss_hot, 3.41 at tt and 3.54 at ff_cold.
+
+.. list-table:: Network values (nominal, and at the corners from the kit's models)
+   :header-rows: 1
+
+   * - Part
+     - Kit devices
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Rz
+     - four res_high_po_0p35, L = 96 um, in series
+     - 387 kohm
+     - 452 kohm
+     - 332 kohm
+   * - Cz
+     - two cap_mim_m3_1, 58 by 58 um
+     - 13.5 pF
+     - 15.1 pF
+     - 12.0 pF
+   * - Cp
+     - one cap_mim_m3_1, 10 by 10 um, plus about 0.3 pF of clamp and cascode drains
+     - 0.5 pF
+     - 0.56 pF
+     - 0.44 pF
+
+The estimate below takes Ri from the stage bench (the drop at 0.45 A times 25), Gm from err_amp_ac, and the current
+loop's sampling from the usual model of peak-current-mode control (a double pole at half the switching frequency, with
+its Q set by the ramp and the sensed up-slope). It also counts the FB pole (445 kohm with 100 fF and about 0.45 pF of
+input pair) and Cp.
+
+.. list-table:: Loop estimate at 300 mA (Ri from the stage runs /work/runs/ea/stage_tt5, stage_ssc, stage_ssh, stage_ffc)
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - Ri (V/A)
+     - Gm (uS)
+     - Zero (kHz)
+     - Crossover, formula above (kHz)
+     - Crossover, with sampling (kHz)
+     - Sampling Q
+     - Phase margin (deg)
+   * - tt
+     - 5.0
+     - 1.05
+     - 8.82
+     - 30.4
+     - 106
+     - 97
+     - 0.45
+     - 48
+   * - ss_cold
+     - 3.0
+     - 1.31
+     - 7.43
+     - 25.4
+     - 76
+     - 73
+     - 0.55
+     - 60
+   * - ss_hot
+     - 3.0
+     - 2.01
+     - 7.10
+     - 23.3
+     - 52
+     - 52
+     - 1.14
+     - 69
+   * - ff_cold
+     - 5.5
+     - 0.79
+     - 10.66
+     - 40.0
+     - 145
+     - 118
+     - 0.33
+     - 31
+
+The crossover is at least 50 kHz at ss_hot and below 150 kHz at ff_cold, and the zero is below the crossover at every
+corner. The phase margin at ff_cold is short of 45 degrees. There the ramp (0.83 V/us) is large against the sensed
+up-slope (0.55 V/us), the sampling poles split, and one of them falls near 195 kHz, which costs about 30 degrees at
+crossover. Even with the zero far below the crossover the estimate stays near 45 degrees there, so a lower zero buys
+little and slows the loop everywhere else. The margin at ff_cold needs either a smaller ramp at high VIN or a Gm Rz
+that falls from ss_hot to ff_cold.
+
+Settling
+--------
+
+Once COMP has reached its final value, whatever part of it is still carried by Rz rather than by Cz is held by a FB
+error of (COMP - V(Cz)) / (Gm Rz), and that error decays with the slow closed-loop pole, close to the zero. The
+estimate puts that pole at 4.8 us at tt and 5.0 us at ss_hot, and a fit of VOUT over 20 to 45 us of a regulation run at
+ss_hot gives 5.25 us. Each run starts Cz at COMP's preset, while COMP settles at 1.36 V at ss_hot and 0.86 V at tt, so
+ss_hot sets the length of the runs. The regulation run lasts 55 us and the recovery runs 60 us. The bench judges the
+last 20 cycles, so the run must have settled about 20 us before its end.
+
+.. list-table:: Closed-loop runs at 300 mA (runs under /work/runs/ea/)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Start
+     - VOUT (V)
+     - COMP (V)
+     - VOUT drift (mV)
+     - Run
+   * - loop
+     - tt, 5.0 V
+     - COMP 0.9 V
+     - 1.8016
+     - 0.860
+     - -0.09
+     - fin/reg_tt
+   * - loop
+     - ss_hot, 3.0 V
+     - COMP 0.9 V
+     - 1.7967
+     - 1.362
+     - 0.59
+     - fin/reg_ssh
+   * - loop
+     - ss_cold, 3.0 V
+     - COMP 0.9 V
+     - 1.8003
+     - 1.083
+     - -0.20
+     - fin/reg_ssc
+   * - loop
+     - ff_cold, 5.5 V
+     - COMP 0.9 V
+     - 1.8057
+     - 0.743
+     - 0.02
+     - fin/reg_ffc
+   * - loop_recovery
+     - tt, 5.0 V
+     - COMP 1.5 V, VOUT 1.746 V
+     - 1.8016
+     - 0.860
+     - -0.07
+     - rec2/tt
+   * - loop_recovery
+     - tt, 5.0 V
+     - COMP 0.3 V, VOUT 1.854 V
+     - 1.8016
+     - 0.860
+     - 0.08
+     - rec2/tt
+   * - loop_recovery
+     - ss_hot, 3.0 V
+     - COMP 1.5 V, VOUT 1.746 V
+     - 1.7972
+     - 1.362
+     - -0.16
+     - fin/rec_ssh
+   * - loop_recovery
+     - ss_hot, 3.0 V
+     - COMP 0.3 V, VOUT 1.854 V
+     - 1.7967
+     - 1.362
+     - 0.58
+     - fin/rec_ssh
+
+At ff_cold the regulation run rings at about 125 kHz, close to the estimated crossover, and each peak is about a seventh
+of the one before it. That is a damping ratio near 0.3, which agrees with the estimated 31 degrees of phase margin.
+
+The low start at ss_hot is the slowest. COMP and Cz start at 0.3 V against a final 1.36 V, VOUT falls to about 1.40 V
+within 8 us, and it is back within 5 mV of its final value after about 35 us.
+
+At ss_hot COMP sits 0.3 V below the upper clamp, and at 125 C the clamp's subthreshold current there is about 9 nA.
+That current lowers the amplifier's output resistance from 716 to 6.2 Mohm and moves FB by 1.3 mV, about 3 mV at VOUT,
+which is most of the 3 mV by which VOUT settles below 1.8 V at ss_hot. The settling hardly changes, because the
+resistance is still far above Rz.
+
+COMP slew
+---------
+
+When FB is 0.1 V away from REF, the amplifier delivers Gm times 0.1 V, so COMP steps through Rz and then moves at Gm
+0.1 V / (Cz + Cp). That rate equals 0.1 V times Gm Rz times 2 pi fz, so with the zero below a crossover of 50 kHz at
+ss_hot it cannot exceed about 0.1 V/us there, and the comp_slew_rate row (0.2 V/us) is not met. A boost that charges
+Cz only beyond a dead zone raises the rate, but it put the regulation run at tt into a limit cycle between the COMP
+clamps (doc/failures.rst). For errors that steer most of the pair's tail, the amplifier delivers its full 5 uA (tt),
+which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
+
+.. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, err_amp_slew (runs /work/runs/ea/slew2_old_tt and fin/slew_CORNER)
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Rising (V/us)
+     - Falling (V/us)
+   * - first cut
+     - tt
+     - 0.048
+     - 0.046
+   * - this design
+     - tt
+     - 0.074
+     - 0.070
+   * - this design
+     - ss_cold
+     - 0.053
+     - 0.057
+   * - this design
+     - ss_hot
+     - 0.039
+     - 0.049
+   * - this design
+     - ff_cold
+     - 0.109
+     - 0.096
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it shows
+   * - err_amp_ac
+     - Gm, output resistance, clamp levels, supply and offset, with COMP held at 1.0 V. Run it with 30 samples at tt
+       for the offset row.
+   * - err_amp_slew
+     - COMP's rate across 0.4 to 1.6 V with FB stepped 0.1 V each side of REF through 445 kohm and 100 fF, COMP loaded
+       by the PWM comparator. It prints the slower of the two directions.
+   * - loop, loop_recovery
+     - The whole controller with the bench stage. Each run prints vout_drift_mv, the change of the mean VOUT from the
+       first to the second half of the last 20 cycles, with its sign. The bench rejects a run whose VOUT drift exceeds
+       5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT drift within 2.5 mV.
