@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l17 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l18 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l19 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l20 sig_type=std_logic lab=GND}
-T {weak diode puts VNC one VGS plus about 0.35 V up} 40 810 0 0 0.2 0.2 {}
+T {weak diode puts the mirror drains near 0.5 V} 40 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1100 0 0 {name=MB5 L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l21 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l22 sig_type=std_logic lab=NB}
