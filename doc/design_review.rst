@@ -110,6 +110,16 @@ its fix.
      - Failing case
      - Fix
      - Covered by
+   * - F1
+     - serious
+     - The error amplifier set its Gm near 10 uS with a 118 kohm resistor between the sources of its input pair, so
+       every fold-current mismatch reached the input divided by about 100 kohm. err_amp_ac over 30 mismatch samples at
+       tt gave -72.5 to +37.2 mV (sigma 25.8 mV), and 12 of the 30 exceeded the 24 mV that the regulation row allows
+       at FB.
+     - No degeneration. A 400 um2 PMOS pair at high overdrive, NMOS and PMOS mirrors of stacked units with cascoded
+       drains, and the Gm halved after the pair by 2:1 mirrors. The 30 samples now give -2.06 to +4.11 mV (sigma
+       1.35 mV).
+     - err_amp_offset (err_amp_ac.offset_mv within 8 mV, 30 samples at tt), run /work/runs/ea/fin/ea_mm
    * - F2
      - serious
      - C1 discharges to about 0 V, so the low time of ON is t_d + UL/slope, and 10 mV of offset in the UL comparator
@@ -125,6 +135,18 @@ its fix.
        oscillator draws 116 uA at tt.
      - osc_max_duty_mismatch (osc_mismatch over 30 samples at tt), osc_max_duty and osc_delay at every corner,
        osc_current at tt
+   * - F3
+     - serious
+     - The voltage loop crossed over at 26 to 29 kHz with its zero (43 kHz) above the crossover, and COMP moved at
+       0.046 V/us with FB 0.1 V off REF. From the mid-range start at ss_hot VOUT fell to 1.557 V and still drifted
+       after 45 us, and the low start there never settled within 60 us.
+     - Gm Rz near 3.4 puts the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, with the zero at 23 to
+       40 kHz, below the crossover at every corner (doc/voltage_loop.rst). The low start at ss_hot now settles at
+       1.797 V with 0.58 mV of drift. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
+       0.1 V off REF stay open, because with the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us
+       at ss_hot.
+     - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open), runs
+       /work/runs/ea/fin/reg_CORNER, fin/rec_ssh, rec2/tt and fin/slew_CORNER
    * - F4
      - moderate
      - sense_amp held a 0 V source (Vloop) and osc held VPROBE and IPROBE for their AC benches. They are ideal
