@@ -6,6 +6,8 @@ CONFIG := signoff/diopcm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
+CORNER_BENCHES := loop loop_recovery iq sense_dc sense_step sense_loop osc osc_ref slope startup stage \
+    slope_sum_dc pwm_comp_delay err_amp_ac err_amp_slew
 CROSSINGS := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 CROSSING_BENCHES := startup sense_dc sense_step osc slope_sum_dc pwm_comp_delay err_amp_ac stage
 
@@ -37,7 +39,7 @@ typical: build layout
 
 # Every bench at every corner of its rows
 corners: build layout
-	$(SIGNOFF) sim $(CONFIG) sense_dc sense_step sense_loop osc osc_ref slope startup stage loop --samples 0
+	$(SIGNOFF) sim $(CONFIG) $(CORNER_BENCHES) --samples 0
 
 # Each block's shortest bench at the crossings that the four corners leave out
 crossings: build layout
@@ -45,9 +47,9 @@ crossings: build layout
 	    --out build/crossings || status=$$?; \
 	tclsh scripts/crossings_table.tcl build/crossings doc/corners_table.rst && exit $$status
 
-# Sense offset over the mismatch samples
+# Rows with mismatch samples, 30 each at tt
 mismatch: build layout
-	$(SIGNOFF) sim $(CONFIG) sense_offset osc_mismatch --corner tt
+	$(SIGNOFF) sim $(CONFIG) sense_offset osc_mismatch err_amp_ac --corner tt
 
 # Sense amplifier layout, drawn by Magic from the project's root
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -79,15 +79,15 @@ set idle [file join $folder loop_idle.ic]
 spicerun::run $folder loop_idle [circuit 0 0 [join [list \
     ".control" "tran 5n 4u uic" "wrnodev $idle" ".endc"] \n]]
 
+# Start every run from the idle state with the preset output, inductor and COMP
+# Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate
+# with gear, because the trapezoidal rule stopped with a timestep error in the
+# oscillator at a maximum-duty cycle of the high start at tt. The runs go side
+# by side, because each takes minutes.
+set runs {}
 foreach {name start} $starts {
     set vout [dict get $start vout]
     set comp [dict get $start comp]
-    set data [file join $folder loop_$name.txt]
-
-    # Start from the idle state with the preset output, inductor and COMP
-    # Cz's node takes COMP's preset too, so that COMP holds it. The runs
-    # integrate with gear, because the trapezoidal rule stopped with a timestep
-    # error in the oscillator at a maximum-duty cycle of the high start at tt.
     set commands [join [list \
         ".include \"$idle\"" \
         ".options method=gear" \
@@ -95,9 +95,22 @@ foreach {name start} $starts {
         ".control" \
         "save v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch" \
         "tran 5n ${stop_us}u uic" \
-        "wrdata $data v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)" \
+        "wrdata [file join $folder loop_$name.txt] v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)" \
         ".endc"] \n]
-    spicerun::run $folder loop_$name [circuit {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands]
+    lappend runs [spicerun::start $folder loop_$name [circuit {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands]]
+}
+set failures {}
+foreach run $runs {
+    if {[catch {spicerun::finish $run} message]} {
+        lappend failures $message
+    }
+}
+if {[llength $failures]} {
+    error [join $failures \n]
+}
+
+foreach {name start} $starts {
+    set data [file join $folder loop_$name.txt]
 
     # Judge only a settled loop
     set data [wave::read $data {clock gate current vout comp}]

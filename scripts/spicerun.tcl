@@ -14,9 +14,8 @@ proc spicerun::inputs {} {
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
 }
 
-# Write a deck around body and run ngspice on it in folder; returns the log text
-# Any error line, a failed measure or a non-zero exit raises an error.
-proc spicerun::run {folder name body} {
+# Write a deck around body and start ngspice on it in folder; returns a handle for finish
+proc spicerun::start {folder name body} {
     lassign [inputs] header netlist
     set deck [file join $folder $name.spice]
     set log [file join $folder $name.log]
@@ -28,7 +27,16 @@ proc spicerun::run {folder name body} {
     puts $handle ".end"
     close $handle
     puts "spicerun: $name"
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
+    # Open the pipeline for writing, because Tcl refuses to read one whose output is redirected
+    set channel [open [list | ngspice -b $deck >& $log] w]
+    return [list $name $log $channel]
+}
+
+# Wait for a run that start began; returns the log text
+# Any error line, a failed measure or a non-zero exit raises an error.
+proc spicerun::finish {run} {
+    lassign $run name log channel
+    if {[catch {close $channel} message options]} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "spicerun: ngspice did not run for $name: $message"
         }
@@ -40,6 +48,11 @@ proc spicerun::run {folder name body} {
         }
     }
     return $text
+}
+
+# Write a deck around body and run ngspice on it in folder; returns the log text
+proc spicerun::run {folder name body} {
+    return [finish [start $folder $name $body]]
 }
 
 # The value that ngspice printed as 'name = value'
