@@ -12,7 +12,7 @@ lassign [loopgain::cut $text osc osc_open FB FB_GATE] copy moved
 puts "osc_ref: $moved gate(s) moved from FB to FB_GATE"
 
 # Run the two Tian injections at a mid code
-set body [string map [list @COPY@ $copy @TIES@ [trim::ties 8]] {
+set body [string map [list @COPY@ $copy @BIAS@ [trim::bias] @TIES@ [trim::ties 8]] {
 @COPY@
 
 * Supplies and reference through their source resistance
@@ -24,14 +24,7 @@ vreference ref_source 0 0.808
 rreference ref_source ref 1k
 
 * Bias, with the other blocks' inputs as diode loads
-xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea bias
-.subckt ref_block_input vin ib
-xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
-.ends
-xload_sa vin ib_sa ref_block_input
-xload_sum vin ib_sum ref_block_input
-xload_cmp vin ib_cmp ref_block_input
-xload_ea vin ib_ea ref_block_input
+@BIAS@
 
 * Oscillator with its loads and the probe between FB and the amplifier's gate
 @TIES@

@@ -61,17 +61,20 @@ Blocks
      - Common-gate PMOS pair, one source on SNSP through R4 and one on SNSN through a resistor matched to R4, so the
        bias drops cancel. A PMOS sink holds the two sources equal and feeds the signal current into R3, and a PMOS
        follower in its own n-well buffers it (VSNS). A replica follower on a replica of R3 gives VSNR, and it also
-       cancels a standing current that keeps the loop conducting at zero input. The gain is R3/R4 = 25.
+       cancels a standing current that keeps the loop conducting at zero input. The gain is R3/R4 = 25. The block
+       is drawn (doc/layout.rst), and the benches simulate its extracted layout.
    * - osc
      - V-to-I converter (IREF = REF/RREF), an untrimmed string for UH = 1.25 REF and UL = 0.085 UH, a 4-bit trimmed
-       charging current into C1, comparators at UL and UH, and a level-sensitive discharge that restarts the
-       oscillator from any C1 voltage
+       charging current into C1, comparators at UL and UH sized for matching (the UL pair W 60, L 0.5), and a
+       level-sensitive discharge that restarts the oscillator from any C1 voltage
    * - slope_sum
      - VSUM = (VSNS - VSNR) + 0.75 VRAMP, with a replica follower servo and a cascoded ramp mirror
    * - pwm_comp
      - Native NMOS input pair with a mirror second stage and a thick-oxide inverter on VDD18
    * - err_amp
-     - Degenerated PMOS-input folded-cascode OTA, gm about 10 uS, Rz 200 kohm, Cz 20 pF, Cp 1.5 pF, with clamps
+     - PMOS-input OTA with a 400 um2 pair in its own n-well, no degeneration, and cascoded 2:1 mirrors after the
+       pair, gm 7.1 to 10.7 uS over the corners, Rz 387 kohm, Cz 13.5 pF, Cp 0.2 pF, with clamps
+       (doc/voltage_loop.rst)
    * - pwm_logic
      - Latch set by the rising edge of ON, reset by the comparator after 8 clock cycles of blanking, or by MAX
 
@@ -99,4 +102,5 @@ Performance
 -----------
 
 The results table in the README is generated from the sign-off run that it names. Figures that are not yet met stand
-in signoff/pending with their measured value.
+in signoff/pending with their measured value. doc/corners.rst gives the crossings of the specification's ranges that
+the four sign-off corners leave out, and the mismatch results.

@@ -66,9 +66,9 @@ Checks
 
 ``signoff run signoff/sense_amp.toml -j 2`` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules,
 an LVS match of 66 schematic devices and seven ports, and the sense gain row on the extracted netlist. Its sense_dc
-bench holds the sense amplifier alone, with a kit NMOS mirror that sinks 5 uA from IB in place of the bias block
-and the summer's two input devices as the load, because the row is not judged while the undrawn bias and slope_sum
-are listed in that configuration. The planted fault fault_layout (tests/faults/layout_pair_source.patch) wires M2's
+bench (benches/sense_amp_dc.spice) lists the sense amplifier alone and includes the bias block's own netlisted
+schematic for IB, with the summer's two input devices as the load, because the row is not judged while the undrawn
+bias and slope_sum are listed in that configuration. The planted fault fault_layout (tests/faults/layout_pair_source.patch) wires M2's
 source to the R4 node A and must fail LVS.
 
 In signoff/diopcm.toml the sense amplifier has its layout key, so every bench that uses it simulates the extracted

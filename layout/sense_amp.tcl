@@ -183,6 +183,19 @@ proc dummy_gate {x y l w} {
 }
 
 # Gate line over the upper gate contacts of a row
+# Place one row of units in order, tapping each source and drain to its net
+proc place_units {cell order nets left pitch y l w row} {
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set name [lindex $order $i]
+        set x [expr {$left + $i * $pitch}]
+        place $cell $x $y
+        lassign [dict get $nets $name] s d
+        tap $s $row [source_x $x $l]
+        tap $d $row [drain_x $x $l]
+        if {$name eq "D"} {dummy_gate $x $y $l $w}
+    }
+}
+
 proc gate_bus {x1 x2 y w} {
     set centre [gate_y $y $w 1]
     hwire metal1 $centre $x1 $x2 0.3
@@ -438,15 +451,7 @@ set well_x2 [expr {$sink_x + 4.0}]
 foreach {net offset} $pair_tracks {
     set row_y($net,pair) [expr {$pair_y + $offset}]
 }
-for {set i 0} {$i < $count} {incr i} {
-    set name [lindex $pair_order $i]
-    set x [expr {$pair_left + $i * $pair_pitch}]
-    place $pair_cell $x $pair_y
-    lassign [dict get $pair_nets $name] s d
-    tap $s pair [source_x $x $pair_l]
-    tap $d pair [drain_x $x $pair_l]
-    if {$name eq "D"} {dummy_gate $x $pair_y $pair_l $pair_unit_w}
-}
+place_units $pair_cell $pair_order $pair_nets $pair_left $pair_pitch $pair_y $pair_l $pair_unit_w pair
 gate_bus [expr {$pair_left + $pair_pitch - $pair_l / 2}] [expr {$pair_right - $pair_pitch + $pair_l / 2}] $pair_y $pair_unit_w
 stack $trunk(VG) [gate_y $pair_y $pair_unit_w 1]
 set trunk_high(VG) [gate_y $pair_y $pair_unit_w 1]
@@ -481,15 +486,7 @@ set pmos_right [expr {$x0 + ($count - 1) / 2.0 * $pmos_pitch}]
 foreach {net offset} $pmos_tracks {
     set row_y($net,pmos) [expr {$pmos_y + $offset}]
 }
-for {set i 0} {$i < $count} {incr i} {
-    set name [lindex $pmos_order $i]
-    set x [expr {$pmos_left + $i * $pmos_pitch}]
-    place $pbias_cell $x $pmos_y
-    lassign [dict get $pmos_nets $name] s d
-    tap $s pmos [source_x $x $pbias_l]
-    tap $d pmos [drain_x $x $pbias_l]
-    if {$name eq "D"} {dummy_gate $x $pmos_y $pbias_l $pbias_w}
-}
+place_units $pbias_cell $pmos_order $pmos_nets $pmos_left $pmos_pitch $pmos_y $pbias_l $pbias_w pmos
 gate_bus [expr {$pmos_left + $pmos_pitch - $pbias_l / 2}] [expr {$pmos_right - $pmos_pitch + $pbias_l / 2}] $pmos_y $pbias_w
 stack $trunk(IB) [gate_y $pmos_y $pbias_w 1]
 draw_tracks pmos

@@ -7,14 +7,8 @@ namespace eval ramp {
     variable high 0.8
 }
 
-# Return the rising slope of ys in each whole ON-high interval that starts at or after from
-# ON rises at the UL crossing and falls at the UH crossing, so each interval
-# holds one charging ramp. Only its middle part, from low to high of its
-# length, is fitted, which keeps the summer's recovery from the discharge and
-# the comparator delay at UH out of the line.
-proc ramp::slopes {xs on ys level from} {
-    variable low
-    variable high
+# Return {start end} of each whole ON-high interval that starts at or after from
+proc ramp::intervals {xs on level from} {
     set rises [wave::crossings $xs $on $level rise]
     set falls [wave::crossings $xs $on $level fall]
     set found {}
@@ -32,6 +26,22 @@ proc ramp::slopes {xs on ys level from} {
         if {$end eq ""} {
             break
         }
+        lappend found [list $start $end]
+    }
+    return $found
+}
+
+# Return the rising slope of ys in each whole ON-high interval that starts at or after from
+# ON rises at the UL crossing and falls at the UH crossing, so each interval
+# holds one charging ramp. Only its middle part, from low to high of its
+# length, is fitted, which keeps the summer's recovery from the discharge and
+# the comparator delay at UH out of the line.
+proc ramp::slopes {xs on ys level from} {
+    variable low
+    variable high
+    set found {}
+    foreach interval [intervals $xs $on $level $from] {
+        lassign $interval start end
         set first [expr {$start + $low * ($end - $start)}]
         set last [expr {$start + $high * ($end - $start)}]
 
@@ -59,23 +69,9 @@ proc ramp::slopes {xs on ys level from} {
 proc ramp::excess {xs on sums ramps level from blank} {
     variable low
     variable high
-    set rises [wave::crossings $xs $on $level rise]
-    set falls [wave::crossings $xs $on $level fall]
     set found {}
-    foreach start $rises {
-        if {$start < $from} {
-            continue
-        }
-        set end ""
-        foreach fall $falls {
-            if {$fall > $start} {
-                set end $fall
-                break
-            }
-        }
-        if {$end eq ""} {
-            break
-        }
+    foreach interval [intervals $xs $on $level $from] {
+        lassign $interval start end
         set first [expr {$start + $low * ($end - $start)}]
         set last [expr {$start + $high * ($end - $start)}]
         set at [expr {$start + $blank}]

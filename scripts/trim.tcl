@@ -46,12 +46,9 @@ rreference ref_source ref 1k
 }
 }
 
-# Return the oscillator's own bench around the bias and osc cells at a code
-# VRAMP carries 100 fF for the slope summer's input and ON, MAX 20 fF each for
-# the logic's inputs, all estimates until those blocks are drawn.
-proc trim::fixture {code} {
-    return [string map [list @SUPPLIES@ [supplies] @TIES@ [ties $code]] {
-@SUPPLIES@
+# Return the bias block with the other blocks' bias inputs as diode loads
+proc trim::bias {} {
+    return {
 xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea bias
 .subckt trim_block_input vin ib
 xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
@@ -60,6 +57,16 @@ xload_sa vin ib_sa trim_block_input
 xload_sum vin ib_sum trim_block_input
 xload_cmp vin ib_cmp trim_block_input
 xload_ea vin ib_ea trim_block_input
+}
+}
+
+# Return the oscillator's own bench around the bias and osc cells at a code
+# VRAMP carries 100 fF for the slope summer's input and ON, MAX 20 fF each for
+# the logic's inputs, all estimates until those blocks are drawn.
+proc trim::fixture {code} {
+    return [string map [list @SUPPLIES@ [supplies] @BIAS@ [bias] @TIES@ [ties $code]] {
+@SUPPLIES@
+@BIAS@
 @TIES@
 vmeter_osc vin vin_osc 0
 xosc vin_osc 0 vdd18 ib_osc ref trim0 trim1 trim2 trim3 ramp on max osc
