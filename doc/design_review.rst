@@ -119,7 +119,7 @@ its fix.
      - No degeneration. A 400 um2 PMOS pair at high overdrive, NMOS and PMOS mirrors of stacked units with cascoded
        drains, and the Gm halved after the pair by 2:1 mirrors. The 30 samples now give -2.06 to +4.11 mV (sigma
        1.35 mV).
-     - err_amp_offset (err_amp_ac.offset_mv within 8 mV, 30 samples at tt), run /work/runs/ea/fin/ea_mm
+     - err_amp_offset (err_amp_ac.offset_mv within 8 mV, 30 samples at tt)
    * - F2
      - serious
      - C1 discharges to about 0 V, so the low time of ON is t_d + UL/slope, and 10 mV of offset in the UL comparator
@@ -145,8 +145,7 @@ its fix.
        1.797 V with 0.58 mV of drift. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
        0.1 V off REF stay open, because with the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us
        at ss_hot.
-     - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open), runs
-       /work/runs/ea/fin/reg_CORNER, fin/rec_ssh, rec2/tt and fin/slew_CORNER
+     - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open)
    * - F4
      - moderate
      - sense_amp held a 0 V source (Vloop) and osc held VPROBE and IPROBE for their AC benches. They are ideal

@@ -36,7 +36,7 @@ stays inside the branch at 125 C.
 No resistor degenerates the pair. An error in a mirror current is referred to the input through the full gm of the pair,
 not through a resistor.
 
-.. list-table:: Error amplifier, err_amp_ac (runs /work/runs/ea/fin/ea_CORNER and fin/ea_mm, and f1_CORNER for the offset spread away from tt)
+.. list-table:: Error amplifier, from development runs of err_amp_ac at each corner and over 30 samples (the README gives the sign-off run)
    :header-rows: 1
 
    * - Corner
@@ -117,7 +117,7 @@ loop's sampling from the usual model of peak-current-mode control (a double pole
 its Q set by the ramp and the sensed up-slope). It also counts the FB pole (445 kohm with 100 fF and about 0.45 pF of
 input pair) and Cp.
 
-.. list-table:: Loop estimate at 300 mA (Ri from the stage runs /work/runs/ea/stage_tt5, stage_ssc, stage_ssh, stage_ffc)
+.. list-table:: Loop estimate at 300 mA, with Ri from development runs of the stage bench at each corner
    :header-rows: 1
 
    * - Corner
@@ -183,7 +183,7 @@ ss_hot gives 5.25 us. Each run starts Cz at COMP's preset, while COMP settles at
 ss_hot sets the length of the runs. The regulation run lasts 55 us and the recovery runs 60 us. The bench judges the
 last 20 cycles, so the run must have settled about 20 us before its end.
 
-.. list-table:: Closed-loop runs at 300 mA (runs under /work/runs/ea/)
+.. list-table:: Closed-loop runs at 300 mA, development runs with the sense amplifier's schematic (the README gives the sign-off run on the extracted sense amplifier)
    :header-rows: 1
 
    * - Bench
@@ -192,63 +192,54 @@ last 20 cycles, so the run must have settled about 20 us before its end.
      - VOUT (V)
      - COMP (V)
      - VOUT drift (mV)
-     - Run
    * - loop
      - tt, 5.0 V
      - COMP 0.9 V
      - 1.8016
      - 0.860
      - -0.09
-     - fin/reg_tt
    * - loop
      - ss_hot, 3.0 V
      - COMP 0.9 V
      - 1.7967
      - 1.362
      - 0.59
-     - fin/reg_ssh
    * - loop
      - ss_cold, 3.0 V
      - COMP 0.9 V
      - 1.8003
      - 1.083
      - -0.20
-     - fin/reg_ssc
    * - loop
      - ff_cold, 5.5 V
      - COMP 0.9 V
      - 1.8057
      - 0.743
      - 0.02
-     - fin/reg_ffc
    * - loop_recovery
      - tt, 5.0 V
      - COMP 1.5 V, VOUT 1.746 V
      - 1.8016
      - 0.860
      - -0.07
-     - rec2/tt
    * - loop_recovery
      - tt, 5.0 V
      - COMP 0.3 V, VOUT 1.854 V
      - 1.8016
      - 0.860
      - 0.08
-     - rec2/tt
    * - loop_recovery
      - ss_hot, 3.0 V
      - COMP 1.5 V, VOUT 1.746 V
      - 1.7972
      - 1.362
      - -0.16
-     - fin/rec_ssh
    * - loop_recovery
      - ss_hot, 3.0 V
      - COMP 0.3 V, VOUT 1.854 V
      - 1.7967
      - 1.362
      - 0.58
-     - fin/rec_ssh
 
 At ff_cold the regulation run rings at about 125 kHz, close to the estimated crossover, and each peak is about a seventh
 of the one before it. That is a damping ratio near 0.3, which agrees with the estimated 31 degrees of phase margin.
@@ -271,7 +262,7 @@ Cz only beyond a dead zone raises the rate, but it put the regulation run at tt 
 clamps (doc/failures.rst). For errors that steer most of the pair's tail, the amplifier delivers its full 5 uA (tt),
 which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
 
-.. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, err_amp_slew (runs /work/runs/ea/slew2_old_tt and fin/slew_CORNER)
+.. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, development runs of err_amp_slew
    :header-rows: 1
 
    * - Design
