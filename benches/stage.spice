@@ -45,6 +45,11 @@ xn2 lt inb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd
 xp1 lb lt vin vin sky130_fd_pr__pfet_g5v0d10v5 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 lt lb vin vin sky130_fd_pr__pfet_g5v0d10v5 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo lb out vin gnd stage_inv wp=4 wn=2
+* Wiring of the cross-coupled nodes, estimated
+* Without it the nodes hold only the small devices' junctions, and a loop run
+* at tt stopped with a timestep error at lb.
+clb lb gnd 10f
+clt lt gnd 10f
 .ends
 
 * SW within about 0.3 V of VIN
@@ -89,9 +94,10 @@ xdrl ls_run lg_drive vin gnd stage_driver
 
 * Gate resistance of the switch arrays
 * SW couples into the gates through Cgd, and without it the coupled step
-* forward-biases the driver's drain junctions.
-rhg hg_drive hg 1
-rlg lg_drive lg 2
+* forward-biases the driver's drain junctions. At 1 and 2 ohm the gate edges
+* were fast enough to stop a loop run at tt with a timestep error at lg.
+rhg hg_drive hg 2.5
+rlg lg_drive lg 5
 
 * Main switches, sized for 40 mV at 0.45 A and VIN = 3.0 V at ss_hot
 xhs sw hg vinp vinp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=120000 nf=2000 ad=17400 as=17417 pd=120580 ps=120701

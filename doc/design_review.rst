@@ -174,8 +174,10 @@ its fix.
    * - F7
      - moderate
      - A 150 to 300 mA load step at tt stopped ngspice with 'timestep too small' in the bench stage's level shifter.
-     - Open. The stage is made robust together with the model's load-step comparison.
-     - not built yet (make loadstep)
+     - In part. The same error stopped a regulation run at tt once the sense amplifier was drawn, and the stage's
+       gate resistances (2.5 and 5 ohm) and the level shifter's node capacitance (10 fF) now keep every loop run going.
+       The load step itself is run together with the model's load-step comparison.
+     - loop and loop_recovery at every corner of their rows; the load step is not built yet (make loadstep)
    * - F8
      - moderate
      - One 45 us loop run took 6.5 to 7 minutes with 8 jobs on 8 cores, and CI 19 to 22 minutes before the model,

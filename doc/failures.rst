@@ -209,3 +209,13 @@ oscillator's probe source. The amplifier leaves the idle state saturated (VOUT i
 it drives COMP from its preset to the upper clamp through Rz, and the first cycles run to maximum duty. The step
 failed where the oscillator's maximum-duty pulse met the comparator's trip. The same deck to 2.4 us runs through with
 gear integration and with a 1 ns step, so the loop runs now integrate with gear.
+
+Bench stage: timestep errors at tt
+----------------------------------
+
+With the drawn sense amplifier and the new error amplifier in place, the regulation run and the low recovery start
+at tt stopped with "timestep too small", at the low-side gate (lg) and at the level shifter's node lb. Both nodes
+switched with almost no capacitance of their own behind very strong drivers: 1 and 2 ohm of gate resistance in front
+of the switch arrays, and only the junctions of 1 um devices on the cross-coupled pair. The gate resistances are now
+2.5 and 5 ohm, and lb and lt carry 10 fF of estimated wiring. A shunt conductance on every node with a tighter
+charge tolerance was tried as well, and it ran more than twice as slowly.

@@ -2,7 +2,7 @@ Sense amplifier layout
 ======================
 
 The sense amplifier is drawn by layout/sense_amp.tcl, a Magic script that places the kit's generated devices
-(sky130::*_draw through magic::gencell) and draws its own taps, wires and vias. It covers 189.9 um by 145.3 um.
+(sky130::*_draw through magic::gencell) and draws its own taps, wires and vias. It covers 189.9 um by 145.3 um (27,592 um2).
 You draw it into build/layout/sense_amp.gds with ``make layout``, and ``make extract`` runs Magic's extraction and
 netgen's match through ``signoff extract signoff/sense_amp.toml``, which writes build/extracted/sense_amp.spice.
 Every device size, the unit order of each matched group and the row positions are variables at the top of the
@@ -75,59 +75,14 @@ In signoff/diopcm.toml the sense amplifier has its layout key, so every bench th
 netlist (capacitance only), with the other blocks from their schematics.
 
 Each metal2 track runs only from its trunk to its farthest tap, because D2 is the dominant pole of the local loop
-and every femtofarad on it slows the step response. The extracted D2 carries 82.8 fF, of which 32.5 fF lies
-between CC's own top and bottom plates outside the kit's capacitor model. The estimated wire loads of the schematic
-(10 fF on D2) are removed.
+and every femtofarad on it slows the step response. The extracted D2 carries about 83 fF, of which about 33 fF lies
+between CC's own top and bottom plates outside the kit's capacitor model. The schematic's estimated wire loads are
+removed, and CC is 18 um square (0.65 pF) rather than the 19 um that the schematic with estimates needed, so that
+the drawn D2 holds about the same charge.
 
-.. list-table:: Results with the extracted sense amplifier
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Sense gain, sense_amp.toml (V/V)
-     - 23.25 to 26.75
-     - 24.565
-     - 24.705
-     - 24.565
-     - 24.481
-   * - Sense gain, diopcm.toml (V/V)
-     - 23.25 to 26.75
-     - 24.565
-     - 24.728
-     - 24.568
-     - 24.482
-   * - Settling to 2% (ns)
-     - at most 150
-     - 87.95
-     - 116.0
-     - 137.8
-     - 58.61
-   * - Settling with -4 mV of offset (ns)
-     - at most 150
-     - 82.18
-     - 107.2
-     - 130.3
-     - 54.75
-   * - Settling with +4 mV of offset (ns)
-     - at most 150
-     - 96.35
-     - 134.6
-     - 148.8
-     - 64.55
-   * - Overshoot (%)
-     - at most 2
-     - 0.051
-     - 0.051
-     - 0.022
-     - 0.075
-
-The sense_amp.toml gain comes from ``signoff run signoff/sense_amp.toml -j 2`` (run folder
-/work/runs/lay/final_signoff), and the other rows from ``signoff sim signoff/diopcm.toml sense_dc sense_step -j 2``
-(run folder /work/runs/lay/final_sense2), in which the bias and the summer are simulated from their schematics.
-The stretch row of 100 ns settling is missed at ss_cold and ss_hot, as it is on the schematic.
+The README's results table gives the sense rows on the extracted layout, from the sign-off run that it names (its
+Source column). signoff marks those rows "met on the schematic", because the bias block and the summer in the same
+benches are still schematics. The stretch row of 100 ns settling is missed at ss_cold and ss_hot, as it is on the
+schematic.
 
 To redraw the picture above, run ``$PYTHON_EXE layout/plot.py`` after ``make layout``.

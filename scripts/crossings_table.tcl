@@ -18,6 +18,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts rows.tcl]
 interp alias {} slurp {} rows::slurp
 set name_of [rows::names $root]
+set bench_of [rows::benches $root]
 
 # Read every figure by row and crossing, in the order of the file
 set rows {}
@@ -77,7 +78,11 @@ foreach row $rows {
         }
         append text "     - $cell\n"
     }
-    append text "     - $verdict ([dict get $netlists $row])\n"
+    set netlist [dict get $netlists $row]
+    if {$netlist eq "schematic" && [dict exists $bench_of $row] && [rows::extracted $run [dict get $bench_of $row]]} {
+        set netlist "sense amplifier extracted"
+    }
+    append text "     - $verdict ($netlist)\n"
 }
 set handle [open $output w]
 puts -nonewline $handle $text

@@ -17,6 +17,8 @@ lassign $argv run description
 source [file join $root scripts rows.tcl]
 interp alias {} slurp {} rows::slurp
 set about_of [rows::names $root]
+set bench_of [rows::benches $root]
+
 
 # Read which netlist gave each measured row
 set netlist_of [dict create]
@@ -24,7 +26,11 @@ set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
 foreach line [lrange $lines 1 end] {
     lassign [csv::split $line] row where value unit netlist
     # A bench with no cell of the IP (the bench stage) reads configured
-    dict set netlist_of $row [dict get {schematic "transistors, schematic" configured "transistors, bench stage only" layout "transistors, extracted"} $netlist]
+    set source [dict get {schematic "transistors, schematic" configured "transistors, bench stage only" layout "transistors, extracted"} $netlist]
+    if {$netlist eq "schematic" && [dict exists $bench_of $row] && [rows::extracted $run [dict get $bench_of $row]]} {
+        set source "transistors, sense amplifier extracted, other blocks schematic"
+    }
+    dict set netlist_of $row $source
 }
 
 # Add a source column to signoff's table
