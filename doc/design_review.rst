@@ -160,9 +160,10 @@ its fix.
      - moderate
      - The sense step overshot 3.07% at ff_cold (3.41% with -4 mV of offset), because the second pole, set by the
        pair's gates at VG and the diode's gm, sat too close to the crossover there.
-     - The pair runs at 20 uA instead of 10 uA, which moves the pole at VG up, and CC grows from 0.58 to 0.72 pF.
-       On the schematic the overshoot is at most 1.33% (ff_cold, -4 mV) and the settling at ss_hot 118.1 ns
-       (128.5 ns with +4 mV).
+     - The pair runs at 20 uA instead of 10 uA, which moves the pole at VG up, and CC grows from 0.58 to 0.72 pF on
+       the schematic. Drawn, D2 carries about 83 fF of wiring, and CC is 0.65 pF. On the extracted layout the
+       overshoot is at most 0.70% (ff_cold, -4 mV) and the settling at ss_hot 123.2 ns (133.3 ns with +4 mV), in
+       the sign-off run that the README names.
      - sense_step at every corner (sense_overshoot and its two offset rows)
    * - F6
      - moderate
