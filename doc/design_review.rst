@@ -142,7 +142,7 @@ its fix.
        after 45 us, and the low start there never settled within 60 us.
      - Gm Rz near 3.4 puts the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, with the zero at 23 to
        40 kHz, below the crossover at every corner (doc/voltage_loop.rst). The low start at ss_hot now settles at
-       1.797 V with 0.58 mV of drift. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
+       1.795 V with 0.71 mV of drift in the sign-off run that the README names. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
        0.1 V off REF stay open, because with the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us
        at ss_hot.
      - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open)
@@ -183,5 +183,7 @@ its fix.
      - moderate
      - One 45 us loop run took 6.5 to 7 minutes with 8 jobs on 8 cores, and CI 19 to 22 minutes before the model,
        logic, flow, layout and faults.
-     - Shorter loop runs, once the faster voltage loop (F3) settles within them.
+     - The regulation run needs 55 us, not less, because Cz settles with about 5 us. The loop benches come first in
+       the configuration, and the two recovery starts run side by side, so the longest bench takes about two loop
+       runs. .ci/run on a clean clone of fe50aa2 took 1377 s.
      - .ci/run's printed wall time
