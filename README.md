@@ -92,7 +92,7 @@ of `signoff run` signs off: SIGNOFF PASS.
 |---|---|
 | `make typical` | Netlists the leaves, draws the sense amplifier, compiles the logic and runs the whole controller with the bench power stage at the typical corner |
 | `make corners` | Runs every bench at every corner of its rows |
-| `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code) over 30 samples at tt; the error amplifier's offset row runs with err_amp_ac |
+| `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset) over 30 samples at tt |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
