@@ -56,14 +56,11 @@ if {![regexp {TEMP = (-?[0-9.]+)} $log -> temperature] || abs($temperature - $en
 # edges comes just after ON rises.
 set level [expr {$env(SIGNOFF_VDD18) / 2.0}]
 set result [ramp::measure $data $level 4e-6 5]
-set record [wave::read $data {on sum ramp}]
 puts [format "slope: %d ramps, mean rate %.4f V/us" [dict get $result count] [dict get $result rate_mean]]
 
 puts [format "ramp_rate_v_us = %.4f" [dict get $result rate]]
 puts [format "vramp_rate_v_us = %.4f" [dict get $result ramp_rate]]
-set rise [ramp::largest [ramp::excess [dict get $record x] [dict get $record on] [dict get $record sum] \
-                              [dict get $record ramp] $level 4e-6 0.0] 5]
 puts [format "slope: largest excess %+.1f mV at ON's rise, %+.2f mV at the end of blanking" \
-          [expr {1e3 * $rise}] [expr {1e3 * [dict get $result excess]}]]
+          [expr {1e3 * [dict get $result rise_excess]}] [expr {1e3 * [dict get $result excess]}]]
 puts [format "blank_excess_mv = %.3f" [expr {1e3 * abs([dict get $result excess])}]]
 puts "trim_code = $code"

@@ -17,8 +17,7 @@ set crossings {ff_hot_low ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_hi
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts rows.tcl]
 interp alias {} slurp {} rows::slurp
-set name_of [rows::names $root]
-set bench_of [rows::benches $root]
+lassign [rows::read_specs $root] name_of bench_of
 
 # Read every figure by row and crossing, in the order of the file
 set rows {}
@@ -38,7 +37,7 @@ foreach line [lrange $lines 1 end] {
     }
     dict lappend values $row,$corner $value
     dict set units $row $unit
-    dict set netlists $row $netlist
+    dict set netlists $row [rows::netlist $run $bench_of $row $netlist]
 }
 if {![llength $rows]} {
     error "crossings: the run measured no row"
@@ -78,10 +77,7 @@ foreach row $rows {
         }
         append text "     - $cell\n"
     }
-    set netlist [dict get $netlists $row]
-    if {$netlist eq "schematic" && [dict exists $bench_of $row] && [rows::extracted $run [dict get $bench_of $row]]} {
-        set netlist "sense amplifier extracted"
-    }
+    set netlist [string map {sense_amp_extracted "sense amplifier extracted"} [dict get $netlists $row]]
     append text "     - $verdict ($netlist)\n"
 }
 set handle [open $output w]

@@ -31,32 +31,37 @@ proc ramp::intervals {xs on level from} {
     return $found
 }
 
+# Return {first last xlist ylist}: the middle of interval, from low to high of
+# its length, and the samples of xlist and ylist that lie inside it
+proc ramp::middle {xs interval xlist ylist} {
+    variable low
+    variable high
+    lassign $interval start end
+    set first [expr {$start + $low * ($end - $start)}]
+    set last [expr {$start + $high * ($end - $start)}]
+    set inside_x {}
+    set inside_y {}
+    foreach x $xs u $xlist v $ylist {
+        if {$x >= $first && $x <= $last} {
+            lappend inside_x $u
+            lappend inside_y $v
+        }
+    }
+    if {[llength $inside_x] < 5} {
+        error "ramp: [llength $inside_x] samples in the ramp from $first to $last"
+    }
+    return [list $first $last $inside_x $inside_y]
+}
+
 # Return the rising slope of ys in each whole ON-high interval that starts at or after from
 # ON rises at the UL crossing and falls at the UH crossing, so each interval
 # holds one charging ramp. Only its middle part, from low to high of its
 # length, is fitted, which keeps the summer's recovery from the discharge and
 # the comparator delay at UH out of the line.
 proc ramp::slopes {xs on ys level from} {
-    variable low
-    variable high
     set found {}
     foreach interval [intervals $xs $on $level $from] {
-        lassign $interval start end
-        set first [expr {$start + $low * ($end - $start)}]
-        set last [expr {$start + $high * ($end - $start)}]
-
-        # Fit the samples inside the window
-        set times {}
-        set values {}
-        foreach x $xs y $ys {
-            if {$x >= $first && $x <= $last} {
-                lappend times $x
-                lappend values $y
-            }
-        }
-        if {[llength $times] < 5} {
-            error "ramp: [llength $times] samples in the ramp from $first to $last"
-        }
+        lassign [middle $xs $interval $xs $ys] first last times values
         lappend found [lindex [wave::linefit $times $values] 0]
     }
     return $found
@@ -67,29 +72,12 @@ proc ramp::slopes {xs on ys level from} {
 # over the middle of the interval, and the excess is sum less that line, at
 # blank seconds after the rise. One value per interval, in order.
 proc ramp::excess {xs on sums ramps level from blank} {
-    variable low
-    variable high
     set found {}
     foreach interval [intervals $xs $on $level $from] {
-        lassign $interval start end
-        set first [expr {$start + $low * ($end - $start)}]
-        set last [expr {$start + $high * ($end - $start)}]
-        set at [expr {$start + $blank}]
+        lassign [middle $xs $interval $ramps $sums] first last rampValues sumValues
+        set at [expr {[lindex $interval 0] + $blank}]
         if {$at >= $first} {
             error "ramp: blanking ends inside the fitted part of the ramp"
-        }
-
-        # Fit sum against ramp inside the window
-        set rampValues {}
-        set sumValues {}
-        foreach x $xs sum $sums value $ramps {
-            if {$x >= $first && $x <= $last} {
-                lappend rampValues $value
-                lappend sumValues $sum
-            }
-        }
-        if {[llength $rampValues] < 5} {
-            error "ramp: [llength $rampValues] samples in the ramp from $first to $last"
         }
         lassign [wave::linefit $rampValues $sumValues] gain offset
         set expected [expr {$gain * [wave::value_at $xs $ramps $at] + $offset}]
@@ -122,8 +110,9 @@ proc ramp::lowest {slopes least} {
 
 # Return a dict of the summed and bare ramp rates in V/us from a wrdata file of on, sum and ramp
 # rate and ramp_rate are the lowest over the whole ramps after from,
-# rate_mean is the mean rate of the summed signal, and excess (V) is the
-# summed signal's excess at blank after the ON rise with the largest magnitude.
+# rate_mean is the mean rate of the summed signal, and excess and rise_excess
+# (V) are the summed signal's excess with the largest magnitude at blank after
+# the ON rise and at the rise itself.
 proc ramp::measure {path level from {least 3} {blank 70e-9}} {
     set record [wave::read $path {on sum ramp}]
     set xs [dict get $record x]
@@ -139,5 +128,6 @@ proc ramp::measure {path level from {least 3} {blank 70e-9}} {
         ramp_rate [expr {[lowest $ramps $least] * 1e-6}] \
         rate_mean [expr {$total / [llength $sums] * 1e-6}] \
         excess [largest [excess $xs $on [dict get $record sum] [dict get $record ramp] $level $from $blank] $least] \
+        rise_excess [largest [excess $xs $on [dict get $record sum] [dict get $record ramp] $level $from 0.0] $least] \
         count [llength $sums]]
 }

@@ -16,9 +16,7 @@ lassign $argv run description
 
 source [file join $root scripts rows.tcl]
 interp alias {} slurp {} rows::slurp
-set about_of [rows::names $root]
-set bench_of [rows::benches $root]
-
+lassign [rows::read_specs $root] about_of bench_of
 
 # Read which netlist gave each measured row
 set netlist_of [dict create]
@@ -26,11 +24,12 @@ set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
 foreach line [lrange $lines 1 end] {
     lassign [csv::split $line] row where value unit netlist
     # A bench with no cell of the IP (the bench stage) reads configured
-    set source [dict get {schematic "transistors, schematic" configured "transistors, bench stage only" layout "transistors, extracted"} $netlist]
-    if {$netlist eq "schematic" && [dict exists $bench_of $row] && [rows::extracted $run [dict get $bench_of $row]]} {
-        set source "transistors, sense amplifier extracted, other blocks schematic"
-    }
-    dict set netlist_of $row $source
+    dict set netlist_of $row [dict get {
+        schematic "transistors, schematic"
+        configured "transistors, bench stage only"
+        layout "transistors, extracted"
+        sense_amp_extracted "transistors, sense amplifier extracted, other blocks schematic"
+    } [rows::netlist $run $bench_of $row $netlist]]
 }
 
 # Add a source column to signoff's table

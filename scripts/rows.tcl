@@ -14,18 +14,10 @@ proc rows::slurp {path} {
     return $text
 }
 
-# Return a dict from each row's description to its name, over signoff/*.toml
-# signoff's table.md names rows by description, and values.csv by name.
-proc rows::names {root} {
-    return [lindex [read_specs $root] 0]
-}
-
-# Return a dict from each row's name to the bench that prints its figure
-proc rows::benches {root} {
-    return [lindex [read_specs $root] 1]
-}
-
 # Return {names benches} from the [[spec]] tables of signoff/*.toml
+# names maps each row's description to its name, because signoff's table.md
+# names rows by description and values.csv by name. benches maps each row's
+# name to the bench that prints its figure.
 proc rows::read_specs {root} {
     set names [dict create]
     set benches [dict create]
@@ -53,13 +45,17 @@ proc rows::read_specs {root} {
     return [list $names $benches]
 }
 
-# Tell whether a bench of a run simulated the extracted sense amplifier
+# Return the netlist that values.csv gives a row, or sense_amp_extracted where
+# the row's bench simulated the extracted sense amplifier
 # signoff calls such a row schematic while other blocks of the bench are undrawn.
-proc rows::extracted {run bench} {
-    foreach cells [glob -nocomplain [file join $run spec $bench * cells.spice]] {
+proc rows::netlist {run benches row netlist} {
+    if {$netlist ne "schematic" || ![dict exists $benches $row]} {
+        return $netlist
+    }
+    foreach cells [glob -nocomplain [file join $run spec [dict get $benches $row] * cells.spice]] {
         if {[regexp -line {^\* sense_amp, extracted} [slurp $cells]]} {
-            return 1
+            return sense_amp_extracted
         }
     }
-    return 0
+    return $netlist
 }
