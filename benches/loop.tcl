@@ -28,9 +28,11 @@ switch -- $mode {
 }
 set cycles_kept 20
 
-# Inline the core, whose logic model is found through the project root
+# Inline the core, whose logic model is found from the project root
+# ngspice lowercases the strings of a model that a subcircuit uses, so the path
+# is given relative to the root, where ngspice starts, and never absolute.
 set handle [open [file join $root spice diopcm.spice]]
-set core [string map [list {$ROOT} $root] [read $handle]]
+set core [string map [list {$ROOT} .] [read $handle]]
 close $handle
 
 # Write the circuit with its reset, enable and run commands

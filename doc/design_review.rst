@@ -143,8 +143,9 @@ its fix.
      - Gm Rz near 3.4 puts the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, with the zero at 23 to
        40 kHz, below the crossover at every corner (doc/voltage_loop.rst). The low start at ss_hot now settles at
        1.795 V with 0.71 mV of drift in the sign-off run that the README names. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
-       0.1 V off REF stay open, because with the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us
-       at ss_hot.
+       0.1 V off REF stay open. With the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us at
+       ss_hot, and two slew boosts, onto Cz and into COMP, each put one corner's regulation run into a limit cycle
+       (doc/failures.rst).
      - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open)
    * - F4
      - moderate

@@ -193,6 +193,32 @@ above the crossover. It also wound Cz past the COMP clamp until
 Cz had clamps of its own. The boost was removed. With the zero below a crossover of 50 kHz at ss_hot, COMP cannot move
 faster than 0.1 V times Gm Rz times 2 pi fz, about 0.1 V/us at 0.1 V of FB error, so the 0.2 V/us slew row stays open.
 
+Voltage loop: limit cycle with a limited slew boost into COMP
+-------------------------------------------------------------
+
+The third attempt at the slew row fed the boost into COMP instead of Cz, so that the proportional path grows with the
+integral one and the zero stays where it is. The detector was the same, with its dead zone widened to a branch-current
+ratio of 1.2 (about 50 mV of FB error) and a gain of 8 on the excess. Unlimited, the boost gave 0.28 V/us at ss_hot
+and 1.05 V/us at ff_cold, but at full error it pushed tens of microamperes into the upper clamp. Limited to about
+4 uA by a current source in series with each output mirror, it gave 0.139 V/us at ss_hot, 0.45 V/us at ff_cold and an
+upper clamp of 1.797 V at ff_cold. The regulation runs at tt (5.0 and 3.0 V), ff_cold at 3.0 V and both recovery
+starts at ss_hot settled. The regulation run at ff_cold with VIN = 5.5 V went into a limit cycle near 130 kHz, with
+VOUT between 1.59 and 2.13 V and COMP between its clamps. The boost is strongest at ff_cold, where the loop has the
+least gain margin (about 2 by the estimate in doc/voltage_loop.rst), and weakest at ss_hot, where the row needs about
+five times the linear current at 0.1 V of FB error. The boost was removed. These runs were development runs of
+err_amp_slew, err_amp_ac and loop on the schematic.
+
+Loop bench: runs that went on without the logic
+-----------------------------------------------
+
+When ngspice could not open the logic's Icarus image, d_cosim only printed a warning and the run went on with the
+latch disconnected. The switch never turned on, VOUT fell to 0 V, and the bench still judged the last 20 cycles, where
+VOUT and COMP had stopped moving, so regulation_drift read as met while regulation failed. This happened in a
+checkout without a compiled image, and in one whose path had capital letters, because ngspice lowercases the strings
+of a model that a subcircuit uses. The loop bench now gives the image's path relative to the project root, where
+ngspice starts, and every command bench fails a run whose log shows that the image could not be opened or that its
+ports do not match (tests/test_spicerun.tcl).
+
 Error amplifier: slew bench that did not separate the designs
 -------------------------------------------------------------
 

@@ -257,9 +257,12 @@ COMP slew
 
 When FB is 0.1 V away from REF, the amplifier delivers Gm times 0.1 V, so COMP steps through Rz and then moves at Gm
 0.1 V / (Cz + Cp). That rate equals 0.1 V times Gm Rz times 2 pi fz, so with the zero below a crossover of 50 kHz at
-ss_hot it cannot exceed about 0.1 V/us there, and the comp_slew_rate row (0.2 V/us) is not met. A boost that charges
-Cz only beyond a dead zone raises the rate, but it put the regulation run at tt into a limit cycle between the COMP
-clamps (doc/failures.rst). For errors that steer most of the pair's tail, the amplifier delivers its full 5 uA (tt),
+ss_hot it cannot exceed about 0.1 V/us there, and the comp_slew_rate row (0.2 V/us) is not met. Two nonlinear boosts
+were tried, and both are described in doc/failures.rst. A boost that charges Cz only beyond a dead zone put the
+regulation run at tt into a limit cycle between the COMP clamps. A boost into COMP, limited to about 4 uA, kept tt
+and ss_hot stable, but it put the regulation run at ff_cold with VIN = 5.5 V into a limit cycle near 130 kHz. Any
+such boost grows with the process from ss_hot to ff_cold, while the loop's gain margin shrinks, so the row stays
+open. For errors that steer most of the pair's tail, the amplifier delivers its full 5 uA (tt),
 which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
 
 .. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, development runs of err_amp_slew
@@ -289,6 +292,14 @@ which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
      - ff_cold
      - 0.109
      - 0.096
+   * - boost into COMP, limited to 4 uA (removed)
+     - ss_hot
+     - 0.139
+     - 0.180
+   * - boost into COMP, limited to 4 uA (removed)
+     - ff_cold
+     - 0.447
+     - 0.464
 
 Testbenches
 -----------

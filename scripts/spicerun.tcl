@@ -42,12 +42,21 @@ proc spicerun::finish {run} {
         }
     }
     set text [read [set handle [open $log]]][close $handle]
+    check $name $log $text
+    return $text
+}
+
+# Raise an error on any line of an ngspice log that shows a failed run
+# A d_cosim model whose Icarus image cannot be opened only warns, and the run
+# goes on with the logic disconnected, so those lines fail the run here.
+proc spicerun::check {name log text} {
+    set failure {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector}
+    append failure {|unable to open input file|mismatched xspice/co-simulator}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector} $line]} {
+        if {[regexp -nocase $failure $line]} {
             error "spicerun: $name failed: [string trim $line] (see $log)"
         }
     }
-    return $text
 }
 
 # Write a deck around body and run ngspice on it in folder; returns the log text
