@@ -28,12 +28,16 @@ switch -- $mode {
 }
 set cycles_kept 20
 
-# Inline the core, whose logic model is found from the project root
-# ngspice lowercases the strings of a model that a subcircuit uses, so the path
-# is given relative to the root, where ngspice starts, and never absolute.
+# Inline the core with a copy of the logic's image in the run folder
+# ngspice lowercases the strings of a model that a subcircuit uses, so the image
+# is named without a path, from the run folder where spicerun starts ngspice.
+file copy -force [file join $root build rtl pwm_logic.vvp] [file join $folder pwm_logic.vvp]
 set handle [open [file join $root spice diopcm.spice]]
-set core [string map [list {$ROOT} .] [read $handle]]
+set core [string map [list {$ROOT/build/rtl/pwm_logic.vvp} pwm_logic.vvp] [read $handle]]
 close $handle
+if {[string first {$ROOT} $core] >= 0} {
+    error "loop: the core names another file under the project root"
+}
 
 # Write the circuit with its reset, enable and run commands
 proc circuit {reset enable commands} {
@@ -79,7 +83,7 @@ xout sw out fb 0 stage_output il0=0.3
 # so the runs start from this idle state rather than from an operating point.
 set idle [file join $folder loop_idle.ic]
 spicerun::run $folder loop_idle [circuit 0 0 [join [list \
-    ".control" "tran 5n 4u uic" "wrnodev $idle" ".endc"] \n]]
+    ".control" "tran 5n 4u uic" "wrnodev [file tail $idle]" ".endc"] \n]]
 
 # Start every run from the idle state with the preset output, inductor and COMP
 # Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate

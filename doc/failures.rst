@@ -215,9 +215,11 @@ When ngspice could not open the logic's Icarus image, d_cosim only printed a war
 latch disconnected. The switch never turned on, VOUT fell to 0 V, and the bench still judged the last 20 cycles, where
 VOUT and COMP had stopped moving, so regulation_drift read as met while regulation failed. This happened in a
 checkout without a compiled image, and in one whose path had capital letters, because ngspice lowercases the strings
-of a model that a subcircuit uses. The loop bench now gives the image's path relative to the project root, where
-ngspice starts, and every command bench fails a run whose log shows that the image could not be opened or that its
-ports do not match (tests/test_spicerun.tcl).
+of a model that a subcircuit uses, and the path that wrnodev writes. Every command bench now starts ngspice in its run
+folder, and the loop bench copies the image there and names it and the idle state without a path. The log check also
+had a fault of its own: it looked for "error" at the start of a line with Perl's word boundary, which Tcl reads as a
+backspace, so a run that stopped on a missing include file passed it. It now fails a run on any error line, on a
+missing file, and on an image that could not be opened or whose ports do not match (tests/test_spicerun.tcl).
 
 Error amplifier: slew bench that did not separate the designs
 -------------------------------------------------------------

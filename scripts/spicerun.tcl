@@ -27,8 +27,19 @@ proc spicerun::start {folder name body} {
     puts $handle ".end"
     close $handle
     puts "spicerun: $name"
+
+    # Start ngspice in the run folder, so that a deck can name its own files without
+    # a path: ngspice lowercases some paths (wrnodev, a model's strings in a subcircuit).
     # Open the pipeline for writing, because Tcl refuses to read one whose output is redirected
-    set channel [open [list | ngspice -b $deck >& $log] w]
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open [list | ngspice -b $deck >& $log] w} channel]
+    cd $here
+    if {$failed} {
+        error "spicerun: ngspice did not start for $name: $channel"
+    }
     return [list $name $log $channel]
 }
 
@@ -50,8 +61,8 @@ proc spicerun::finish {run} {
 # A d_cosim model whose Icarus image cannot be opened only warns, and the run
 # goes on with the logic disconnected, so those lines fail the run here.
 proc spicerun::check {name log text} {
-    set failure {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector}
-    append failure {|unable to open input file|mismatched xspice/co-simulator}
+    set failure {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!|no such vector}
+    append failure {|unable to open input file|mismatched xspice/co-simulator|no such file or directory}
     foreach line [split $text \n] {
         if {[regexp -nocase $failure $line]} {
             error "spicerun: $name failed: [string trim $line] (see $log)"

@@ -31,6 +31,22 @@ case_fails timestep_fails {
     spicerun::check timestep log_timestep.txt [log_text log_timestep.txt]
 } {Timestep too small}
 
+# Fail a run that could not read an include file
+case_fails include_missing_fails {
+    spicerun::check idle log_include_missing.txt [log_text log_include_missing.txt]
+} {Error: Could not find include file}
+
+# Fail a run that could not write its state file
+case_fails state_unwritten_fails {
+    spicerun::check idle log_state_unwritten.txt [log_text log_state_unwritten.txt]
+} {No such file or directory}
+
+# Pass a line that only begins with the word's letters
+case word_boundary_kept {
+    spicerun::check words none "errorless start\nfatalistic note\n"
+    expr 1
+}
+
 # Name the run and its log in the failure
 case_fails failure_names_run_and_log {
     spicerun::check loop_low runs/loop_low.log [log_text log_timestep.txt]
