@@ -186,5 +186,5 @@ its fix.
        logic, flow, layout and faults.
      - The regulation run needs 55 us, not less, because Cz settles with about 5 us. The loop benches come first in
        the configuration, and the two recovery starts run side by side, so the longest bench takes about two loop
-       runs. .ci/run on a clean clone of fe50aa2 took 1377 s.
+       runs. .ci/run on clean clones took 1377 s (fe50aa2) and 1049 s (cc7e268).
      - .ci/run's printed wall time
