@@ -52,10 +52,30 @@ proc rows::netlist {run benches row netlist} {
     if {$netlist ne "schematic" || ![dict exists $benches $row]} {
         return $netlist
     }
-    foreach cells [glob -nocomplain [file join $run spec [dict get $benches $row] * cells.spice]] {
-        if {[regexp -line {^\* sense_amp, extracted} [slurp $cells]]} {
-            return sense_amp_extracted
-        }
+    if {[extracted $run [dict get $benches $row]]} {
+        return sense_amp_extracted
     }
     return $netlist
+}
+
+# Return whether any run of bench simulated the extracted sense amplifier
+# values.csv has a line for every corner and sample, so each bench's netlists
+# are read once per run.
+proc rows::extracted {run bench} {
+    variable extracted
+    if {![info exists extracted]} {
+        set extracted [dict create]
+    }
+    set key [list $run $bench]
+    if {![dict exists $extracted $key]} {
+        set found 0
+        foreach cells [glob -nocomplain [file join $run spec $bench * cells.spice]] {
+            if {[regexp -line {^\* sense_amp, extracted} [slurp $cells]]} {
+                set found 1
+                break
+            }
+        }
+        dict set extracted $key $found
+    }
+    return [dict get $extracted $key]
 }
