@@ -1,0 +1,177 @@
+// PWM logic checks
+`timescale 1ns / 1ps
+
+module pwm_logic_checker #(
+    parameter realtime SETTLE = 0.1,
+    parameter realtime COINCIDENT = 0.5,
+    parameter int BLANK_CYCLES = 8
+) (
+    input logic clk,
+    input logic rst_n,
+    input logic osc_on,
+    input logic osc_max,
+    input logic cmp_trip,
+    input logic hs_on
+);
+
+    localparam realtime STEP = 0.05;
+
+    int failures = 0;
+    int set_edges = 0;
+    int blank_ignored = 0;
+    int trips_after_blanking = 0;
+    int coincident_trips = 0;
+    int clamps = 0;
+    int max_in_blanking = 0;
+    int mid_cycle_resets = 0;
+
+    // Reference state, kept from the inputs alone
+    logic    expected = 1'bx;
+    bit      blanking = 1'b0;
+    bit      armed = 1'b0;
+    int      blank_edges = 0;
+    realtime set_time = -1.0e9;
+
+    task automatic fail(input string check, input string detail);
+        failures++;
+        $display("logic: FAIL %0.3f ns: %s: %s", $realtime, check, detail);
+    endtask
+
+    // Check hs_on once it has had SETTLE to respond
+    // A check for high is dropped when the reference itself has ended the pulse by
+    // then, because a later event decides it and the comparison below covers that.
+    task automatic expect_after(input string check, input logic want);
+        realtime when = $realtime;
+        #(SETTLE);
+        if (hs_on !== want && !(want === 1'b1 && expected !== 1'b1))
+            fail(check, $sformatf("hs_on is %b %0.2f ns after the event at %0.3f ns, not %b",
+                hs_on, SETTLE, when, want));
+    endtask
+
+    // Arm at the first reset
+    always @(rst_n)
+        if (rst_n === 1'b0) begin
+            armed = 1'b1;
+            if (expected === 1'b1) begin
+                mid_cycle_resets++;
+                fork expect_after("reset in the middle of a cycle", 1'b0); join_none
+            end
+            expected = 1'b0;
+            blanking = 1'b0;
+        end
+
+    // Catch a reset that is held from time zero, which gives no edge
+    initial begin
+        #(STEP);
+        if (rst_n === 1'b0) begin
+            armed = 1'b1;
+            expected = 1'b0;
+        end
+    end
+
+    always @(posedge rst_n)
+        if (osc_on === 1'b1)
+            fork expect_after("no set on reset release", 1'b0); join_none
+
+    // Set edge
+    always @(posedge osc_on)
+        if (rst_n === 1'b1 && osc_max !== 1'b1) begin
+            set_time = $realtime;
+            blanking = 1'b1;
+            blank_edges = 0;
+            expected = 1'b1;
+            set_edges++;
+            if (cmp_trip === 1'b1) begin
+                coincident_trips++;
+                fork expect_after("trip with the set edge", 1'b1); join_none
+            end else begin
+                fork expect_after("set edge", 1'b1); join_none
+            end
+        end
+
+    always @(negedge osc_on)
+        blanking = 1'b0;
+
+    // Count blanking on clk
+    always @(posedge clk)
+        if (blanking && osc_on === 1'b1 && rst_n === 1'b1) begin
+            blank_edges++;
+            if (blank_edges == BLANK_CYCLES) begin
+                blanking = 1'b0;
+                if (expected === 1'b1 && cmp_trip === 1'b1) begin
+                    trips_after_blanking++;
+                    expected = 1'b0;
+                    fork expect_after("trip held to the end of blanking", 1'b0); join_none
+                end
+            end
+        end
+
+    // Comparator trip
+    always @(posedge cmp_trip)
+        if (expected === 1'b1) begin
+            if ($realtime - set_time <= COINCIDENT) begin
+                coincident_trips++;
+                fork expect_after("trip with the set edge", 1'b1); join_none
+            end else if (blanking) begin
+                blank_ignored++;
+                fork expect_after("trip during blanking ignored", 1'b1); join_none
+            end else begin
+                trips_after_blanking++;
+                expected = 1'b0;
+                fork expect_after("trip after blanking", 1'b0); join_none
+            end
+        end
+
+    // Maximum-duty clamp
+    always @(posedge osc_max) begin
+        if (expected === 1'b1 && blanking) begin
+            max_in_blanking++;
+            fork expect_after("osc_max during blanking", 1'b0); join_none
+        end else if (expected === 1'b1) begin
+            clamps++;
+            fork expect_after("maximum-duty clamp", 1'b0); join_none
+        end
+        if (armed)
+            expected = 1'b0;
+    end
+
+    // Follow the reference between events
+    // A difference that lasts longer than SETTLE is one failure, however long it lasts.
+    realtime wrong_since = 0.0;
+    bit      wrong = 1'b0;
+    bit      reported = 1'b0;
+
+    always #(STEP)
+        if (armed && hs_on !== expected) begin
+            if (!wrong) begin
+                wrong = 1'b1;
+                reported = 1'b0;
+                wrong_since = $realtime;
+            end else if (!reported && $realtime - wrong_since >= SETTLE) begin
+                reported = 1'b1;
+                fail("hs_on follows the reference", $sformatf("hs_on is %b from %0.3f ns, the reference is %b",
+                    hs_on, wrong_since, expected));
+            end
+        end else begin
+            wrong = 1'b0;
+        end
+
+    // Fail each check that the stimulus never exercised
+    task automatic report();
+        if (!armed)
+            fail("reset", "rst_n was never asserted, so nothing was compared");
+        if (set_edges == 0) fail("set edge", "never exercised");
+        if (blank_ignored == 0) fail("trip during blanking ignored", "never exercised");
+        if (trips_after_blanking == 0) fail("trip after blanking", "never exercised");
+        if (coincident_trips == 0) fail("trip with the set edge", "never exercised");
+        if (clamps == 0) fail("maximum-duty clamp", "never exercised");
+        if (max_in_blanking == 0) fail("osc_max during blanking", "never exercised");
+        if (mid_cycle_resets == 0) fail("reset in the middle of a cycle", "never exercised");
+        $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d with the set edge",
+            set_edges, blank_ignored, trips_after_blanking, coincident_trips);
+        $display("logic: %0d clamps, %0d clamps in blanking, %0d resets mid-cycle",
+            clamps, max_in_blanking, mid_cycle_resets);
+        $display("failures = %0d", failures);
+    endtask
+
+endmodule
