@@ -247,3 +247,13 @@ switched with almost no capacitance of their own behind very strong drivers: 1 a
 of the switch arrays, and only the junctions of 1 um devices on the cross-coupled pair. The gate resistances are now
 2.5 and 5 ohm, and lb and lt carry 10 fF of estimated wiring. A shunt conductance on every node with a tighter
 charge tolerance was tried as well, and it ran more than twice as slowly.
+
+Logic: hs_on unknown under a reset held from time zero
+------------------------------------------------------
+
+The reset test and the logic bench both found hs_on at x while rst_n was held low from time zero, and after the
+release until the first set edge (120 unknown samples, run /work/runs/logic/bench_before_fix). A reset held from time
+zero gives no edge, and Icarus settled the continuous assignment of the latch's clear before the latch's process
+waited for its edge, so the latch never saw the clear. The counter recovers on its first clk edge, but the latch has
+no clock during reset. Both clears are now always_comb, which Icarus runs once at time zero after every process has
+started, so the clear reaches the latch as an edge. The netlist is unchanged.

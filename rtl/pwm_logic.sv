@@ -20,7 +20,10 @@ module pwm_logic (
     // Count blanking cycles while osc_on is high
     // The counter is held at zero while osc_on is low, so blanking is already
     // true when the set edge arrives and masks a trip that coincides with it.
-    assign count_enable = rst_n && osc_on;
+    // The clears are always_comb, which runs once at time zero after the flip-flops'
+    // processes have started: a reset held from time zero then reaches the latch as an
+    // edge, where a continuous assignment settles first and leaves hs_on unknown.
+    always_comb count_enable = rst_n && osc_on;
 
     always_ff @(posedge clk or negedge count_enable) begin
         if (!count_enable)
@@ -32,7 +35,7 @@ module pwm_logic (
     assign blank = count < BLANK_CYCLES;
 
     // Reset the latch on a trip after blanking, or on the duty clamp
-    assign clear = !rst_n || osc_max || (cmp_trip && !blank);
+    always_comb clear = !rst_n || osc_max || (cmp_trip && !blank);
 
     // Set the latch on the oscillator edge
     always_ff @(posedge osc_on or posedge clear) begin
