@@ -13,16 +13,6 @@ set logs [file join $work logs sky130hd pwm_logic base]
 set reports [file join $work reports sky130hd pwm_logic base]
 set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "flow: missing [file tail $path]"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Run ORFS from synthesis to the final GDS on two threads
 # An outer make's job server must not reach ORFS, or it could run steps in parallel.
 file delete -force $work
@@ -45,8 +35,8 @@ foreach name {6_final.v 6_final.spef 6_final.odb 6_final.gds} {
 }
 
 # Count routing violations in the router's log and its report
-set violations [flowreport::route_violations [slurp [file join $logs 5_2_route.log]]]
-set listed [flowreport::drc_entries [slurp [file join $reports 5_route_drc.rpt]]]
+set violations [flowreport::route_violations [flowreport::read_file [file join $logs 5_2_route.log]]]
+set listed [flowreport::drc_entries [flowreport::read_file [file join $reports 5_route_drc.rpt]]]
 if {$listed != $violations} {
     error "flow: the route log counts $violations violations and its DRC report lists $listed"
 }
@@ -71,7 +61,7 @@ foreach {corner kind lib} $corners {
     if {[catch {exec sta -no_splash -exit $script > $log 2>@1} message]} {
         error "flow: OpenSTA failed at the $corner corner: $message"
     }
-    set text [slurp $log]
+    set text [flowreport::read_file $log]
     flowreport::sta_clean $text
     set loose [flowreport::unannotated $text]
     if {[llength $loose]} {

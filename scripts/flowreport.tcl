@@ -3,6 +3,17 @@
 package require Tcl 8.6
 namespace eval flowreport {}
 
+# Text of a report that the flow must have written
+proc flowreport::read_file {path} {
+    if {![file isfile $path]} {
+        error "flowreport: missing [file tail $path]"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Violations left by the last iteration of detailed routing (DRT-0199)
 proc flowreport::route_violations {log} {
     set found [regexp -all -inline -line {DRT-0199\]\s+Number of violations\s*=\s*(\S+?)\.?\s*$} $log]

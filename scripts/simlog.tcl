@@ -7,14 +7,14 @@ namespace eval simlog {}
 # The count must agree with the FAIL lines above it, because a bench that failed a
 # check and still printed zero has lost its count.
 proc simlog::count {text name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*$" $text]
+    set found [regexp -all -inline -line "^\\s*$name\\s*=(.*)$" $text]
     if {[llength $found] == 0} {
         error "simlog: no line '$name = N' in the log"
     }
     if {[llength $found] > 2} {
         error "simlog: '$name' is printed more than once"
     }
-    set value [lindex $found 1]
+    set value [string trim [lindex $found 1]]
     if {![string is digit -strict $value]} {
         error "simlog: $name is not a count: '$value'"
     }
