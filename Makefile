@@ -65,9 +65,13 @@ build/layout/sense_amp.gds: layout/sense_amp.tcl
 extract: build/layout/sense_amp.gds build/xschem/sense_amp.spice
 	$(SIGNOFF) extract signoff/sense_amp.toml
 
-model logic:
+model:
 	@echo "make $@: not built yet, see signoff/pending"
 	@false
+
+# Logic testbench, reset test and the stock OpenROAD flow, one after the other
+logic: rtl
+	$(SIGNOFF) sim $(CONFIG) logic flow --out build/logic -j 1
 
 check:
 	tclsh tests/run.tcl
