@@ -1,0 +1,149 @@
+PWM logic
+=========
+
+rtl/pwm_logic.sv holds the PWM latch, its leading-edge blanking and the maximum-duty clamp. A rising edge of osc_on
+sets the latch asynchronously, so hs_on rises without waiting for clk. A comparator trip (cmp_trip) resets it once
+blanking has ended, and osc_max resets it at any time. Blanking starts at the set edge and ends on the eighth rising
+clk edge after it, 70 to 80 ns later at 100 MHz. The blanking counter is held at zero while osc_on is low, so blanking
+is already true at the set edge and masks a trip that arrives with it.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 100 MHz clock, counts blanking only
+   * - rst_n
+     - input
+     - asynchronous reset, low active, clears the latch and the counter
+   * - osc_on
+     - input
+     - rising edge sets the latch, low level clears the counter
+   * - osc_max
+     - input
+     - clears the latch, blanking or not
+   * - cmp_trip
+     - input
+     - clears the latch after blanking
+   * - hs_on
+     - output
+     - high-side switch on
+
+In the controller the RTL runs in ngspice's d_cosim through Icarus. You run everything on this page with
+``make logic``, which calls ``signoff sim signoff/diopcm.toml logic flow --out build/logic``.
+
+Testbench
+---------
+
+benches/logic.tcl compiles and runs two Icarus benches (``iverilog -g2012``) and prints their counts as
+``failures = N`` and ``unknown_outputs = N``. It stops with an error when a compile or a run fails or when a count is
+missing, garbled or contradicted by FAIL lines in the log.
+
+The testbench (benches/logic_tb.sv) joins three modules, so that the same checks can later watch the logic inside the
+real-number model:
+
+* pwm_logic_stimulus (benches/logic_stimulus.sv) drives the clock and 1 MHz oscillator and comparator waveforms. Each
+  cycle places its set edge at a chosen phase after a clk rise (0.3 to 9.99 ns), with trips, spikes, clamps and resets
+  at timed offsets from it.
+* pwm_logic_checker (benches/logic_checker.sv) watches the six ports only. It keeps its own reference of hs_on from the
+  inputs, counting the eighth clk edge after each set edge itself, and prints every failed check with its time.
+* the RTL.
+
+.. list-table:: Checks
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - set edge
+     - hs_on is high 0.1 ns after a rising osc_on, with rst_n high and osc_max low
+   * - trip during blanking ignored
+     - hs_on stays high after a trip that starts before the eighth clk edge, including spikes before the first edge
+   * - trip after blanking
+     - hs_on is low 0.1 ns after a trip, or after the eighth clk edge when the trip is already high
+   * - trip with the set edge
+     - a trip high before, or in the same time step as, the set edge leaves hs_on set for the whole blanking time
+   * - maximum-duty clamp
+     - hs_on is low 0.1 ns after osc_max rises
+   * - osc_max during blanking
+     - the same inside blanking, also before the first clk edge
+   * - reset in the middle of a cycle
+     - hs_on is low 0.1 ns after rst_n falls, and stays low after the release until the next set edge
+   * - reference
+     - hs_on never differs from the reference for longer than 0.1 ns
+
+Each check must be exercised at least once, or it counts as a failure. The checker assumes that no set edge falls
+exactly on a clk edge, where the count of that edge would be a race in any simulator.
+
+Reset test
+----------
+
+benches/logic_reset_tb.sv starts four copies of the logic and samples hs_on 0.1 ns after every clk edge and every
+change of rst_n or hs_on, from the moment that each copy's reset is low. Every sample that is x or z counts in
+unknown_outputs. The four starts are a reset held from time zero with the oscillator idle, the same with the
+oscillator running through reset, every input unknown until reset is asserted at 12.2 ns, and a reset asserted
+only at 56.1 ns. Each copy then runs a few oscillator cycles with trips and clamps.
+
+Flow
+----
+
+flow/run.tcl runs the stock OpenROAD flow ($FLOW_HOME) on pwm_logic for sky130hd, from synthesis (slang) to the final
+GDS, on two threads, into build/flow. flow/config.mk sets CORNERS = slow fast with ss_100C_1v60 and ff_n40C_1v95 from
+the kit, setup and hold margins of 0.1 ns, and an 80 um by 80 um die that holds two straps of the stock power grid.
+The script then reads the detailed router's last violation count (DRT-0199), which must equal the entries of its DRC
+report, and runs OpenSTA on the routed netlist with its RCX parasitics (6_final.v, 6_final.spef), one corner at a
+time: setup at the slow corner and hold at the fast one. It stops on any warning or error of OpenSTA and on any
+driver without parasitics other than a tie cell.
+
+flow/constraint.sdc constrains the design as follows:
+
+* clk has a 10 ns period and osc_on a 1000 ns period, both with 0.1 ns of uncertainty.
+* The two clocks are asynchronous groups. The written reason in the SDC covers the counter's release at the set edge
+  and blank's path back into the latch's clear.
+* cmp_trip, osc_max and rst_n have no input delay, because they are unrelated to either clock, and get a 2 ns
+  maximum delay to the reset pins instead.
+* hs_on must follow the set edge within 2 ns.
+* Inputs are driven by sky130_fd_sc_hd__inv_2, hs_on carries 10 fF, and a 5% derate applies both ways.
+
+The stock flow places a sky130_fd_sc_hd__clkdlybuf4s15_1 as the port buffer of each asynchronous input. The 2 ns
+budget holds with it.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - logic.failures
+     - 0
+     - /work/runs/logic/bench
+   * - logic.unknown_outputs
+     - 0
+     - /work/runs/logic/bench
+   * - flow.route_violations
+     - 0
+     - /work/runs/logic/flow
+   * - flow.setup_slack_ns (slow)
+     - 0.3215
+     - /work/runs/logic/flow
+   * - flow.hold_slack_ns (fast)
+     - 0.1931
+     - /work/runs/logic/flow
+
+The bench runs took about a second, and the flow run took 54 s of wall time. The worst setup path is the set edge
+to hs_on against its 2 ns budget, and the worst hold path is the counter's bit 0 at the fast corner.
+
+Before the fix that doc/failures.rst describes, the bench gave 1 failure and the reset test 120 unknown samples
+(/work/runs/logic/bench_before_fix).
+
+Planted fault
+-------------
+
+tests/faults/logic_blank_nine_cycles.patch makes blanking compare with <= instead of <, so that it lasts nine clk
+cycles. Applied to a copy of the project and rebuilt with ``make rtl``, it gave ``failures = 14`` (run
+/work/runs/logic/fault), each at a trip held to the end of blanking or arriving just after it.

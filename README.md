@@ -94,11 +94,12 @@ of `signoff run` signs off: SIGNOFF PASS.
 | `make corners` | Runs every bench at every corner of its rows |
 | `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset) over 30 samples at tt |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
+| `make logic` | Runs the logic's testbench and reset test in Icarus and the stock OpenROAD flow on it (doc/logic.rst) |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
 
-`make model` and `make logic` are not built yet, and signoff/pending lists them with every other open item.
+`make model` is not built yet, and signoff/pending lists it with every other open item.
 
 ## The closed-loop benches
 
@@ -119,9 +120,10 @@ largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst g
 | spice/diopcm.spice | the controller core above the leaves, with the logic in d_cosim |
 | rtl/pwm_logic.sv | PWM latch, leading-edge blanking and maximum-duty clamp |
 | layout/ | the Magic script that draws the sense amplifier, and the script of its picture |
-| benches/ | ngspice decks and Tcl command benches, and the bench power stage (stage.spice) |
-| scripts/ | netlisting, waveform, cycle and ramp measurements, the trim search, loop-breaking netlist copies, and the README and crossings tables |
+| benches/ | ngspice decks and Tcl command benches, the bench power stage (stage.spice), and the logic's Icarus testbench and reset test |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the logic |
+| scripts/ | netlisting, waveform, cycle and ramp measurements, the trim search, loop-breaking netlist copies, the README and crossings tables, and the readers of Icarus logs and flow reports |
 | signoff/ | the locked limits copies, the configurations and the pending list |
 | corners/ | the configuration of the crossings that make crossings runs |
-| doc/ | datasheet, voltage loop, layout, corners and crossings, design review, design failures |
+| doc/ | datasheet, voltage loop, layout, logic, corners and crossings, design review, design failures |
 | tests/ | own tests of the measurements, tests/cases/ for their inputs, tests/faults/ for the planted faults |
