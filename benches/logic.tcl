@@ -5,7 +5,7 @@ source [file join $root scripts simlog.tcl]
 if {[info exists env(SIGNOFF_DIR)] && [file isdirectory $env(SIGNOFF_DIR)]} {
     set folder $env(SIGNOFF_DIR)
 } else {
-    set folder [file join $root build logic]
+    set folder [file join $root build icarus]
     file mkdir $folder
 }
 set rtl [file join $root rtl pwm_logic.sv]

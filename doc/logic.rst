@@ -135,7 +135,7 @@ Results
      - 0.1931
      - /work/runs/logic/flow
 
-The bench runs took about a second, and the flow run took 54 s of wall time. The worst setup path is the set edge
+The bench runs took about a second, and the flow run took 71 s of wall time. The worst setup path is the set edge
 to hs_on against its 2 ns budget, and the worst hold path is the counter's bit 0 at the fast corner.
 
 Before the fix that doc/failures.rst describes, the bench gave 1 failure and the reset test 120 unknown samples
