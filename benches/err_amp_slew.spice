@@ -9,7 +9,7 @@ RREF ref_src ref 1k
 
 * Step FB between REF + 0.1 V and REF - 0.1 V through the divider's 445 kohm
 * and its 100 fF, with 10 ns edges
-VFB fb_src 0 PWL(0 0.908 2u 0.908 2.01u 0.708 42u 0.708 42.01u 0.908 82u 0.908)
+VFB fb_src 0 PWL(0 0.908 2u 0.908 2.01u 0.708 82u 0.708 82.01u 0.908 162u 0.908)
 RFB fb_src fb 445k
 CFB fb 0 100f
 X1 vin 0 ib_ea fb ref comp err_amp
@@ -20,13 +20,13 @@ RINP inp_src inp 1k
 XCMP vin 0 vdd18 ib_cmp inp comp out pwm_comp
 CLOAD out 0 10f
 
-.tran 5n 82u
+.tran 5n 162u
 
 * Time COMP across its working range, 0.4 to 1.6 V, each way
 .meas tran rise_start when v(comp)=0.4 rise=1 td=2u
 .meas tran rise_end when v(comp)=1.6 rise=1 td=2u
-.meas tran fall_start when v(comp)=1.6 fall=1 td=42u
-.meas tran fall_end when v(comp)=0.4 fall=1 td=42u
+.meas tran fall_start when v(comp)=1.6 fall=1 td=82u
+.meas tran fall_end when v(comp)=0.4 fall=1 td=82u
 
 .meas tran rise_v_us param='1.2 / ((rise_end - rise_start) * 1e6)'
 .meas tran fall_v_us param='1.2 / ((fall_end - fall_start) * 1e6)'

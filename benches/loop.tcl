@@ -16,11 +16,11 @@ set mode [lindex $argv 0]
 switch -- $mode {
     regulation {
         set starts {preset {comp 0.9 vout 1.8}}
-        set stop_us 55
+        set stop_us 75
     }
     recovery {
         set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
-        set stop_us 60
+        set stop_us 85
     }
     default {
         error "loop: give regulation or recovery"

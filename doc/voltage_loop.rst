@@ -77,7 +77,7 @@ not enter any of these figures. At ff_cold about 2.5 mV of the offset is systema
 Compensation
 ------------
 
-Above the load pole (6 ohm and 2.2 uF, 12 kHz) the loop gain falls as 1/f, and the crossover is close to
+Above the load pole the loop gain falls as 1/f, and the crossover is close to
 
 .. math::
 
@@ -86,7 +86,7 @@ Above the load pole (6 ohm and 2.2 uF, 12 kHz) the loop gain falls as 1/f, and t
 where 0.449 is the divider ratio and Ri is the current loop's transresistance, 25 times the on-resistance of the
 high-side switch. Ri is highest at ss_hot with VIN = 3.0 V and lowest at ff_cold with VIN = 5.5 V. Gm and Rz both
 follow the corner, and their product moves much less than either, because the tail current comes from the constant-gm
-bias, whose reference is the same resistor type as Rz. Gm Rz is 3.21 at ss_hot, 3.41 at tt and 3.54 at ff_cold.
+bias, whose reference is the same resistor type as Rz. Gm Rz is 2.14 at ss_hot, 2.28 at tt and 2.37 at ff_cold.
 
 .. list-table:: Network values (nominal, and at the corners from the kit's models)
    :header-rows: 1
@@ -97,81 +97,91 @@ bias, whose reference is the same resistor type as Rz. Gm Rz is 3.21 at ss_hot, 
      - ss_hot
      - ff_cold
    * - Rz
-     - four res_high_po_0p35, L = 96 um, in series
-     - 387 kohm
-     - 452 kohm
-     - 332 kohm
+     - four res_high_po_0p35, L = 64 um, in series
+     - 259 kohm
+     - 302 kohm
+     - 222 kohm
    * - Cz
-     - two cap_mim_m3_1, 58 by 58 um
-     - 13.5 pF
-     - 15.1 pF
-     - 12.0 pF
+     - two cap_mim_m3_1, 82 by 82 um
+     - 27.0 pF
+     - 30.2 pF
+     - 24.0 pF
    * - Cp
      - one cap_mim_m3_1, 10 by 10 um, plus about 0.3 pF of clamp and cascode drains
      - 0.5 pF
      - 0.56 pF
      - 0.44 pF
 
-The estimate below takes Ri from the stage bench (the drop at 0.45 A times 25), Gm from err_amp_ac, and the current
-loop's sampling from the usual model of peak-current-mode control (a double pole at half the switching frequency, with
-its Q set by the ramp and the sensed up-slope). It also counts the FB pole (445 kohm with 100 fF and about 0.45 pF of
-input pair) and Cp.
+Ri varies by 2.5 times across the corners, so the crossover does too, and the network is set at ff_cold, where the
+margin is least. There the ramp (0.83 V/us) is large against the sensed up-slope (about 0.6 V/us), and the sampled
+current loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz. The first network (Rz of 387
+kohm, Cz of 13.5 pF) crossed over at about 120 kHz there with 32 degrees of margin, and the regulation run at ff_cold
+rang at about 125 kHz with a damping ratio near 0.3. Rz is now two thirds of that and Cz twice, which lowers the
+crossover at ff_cold to about 88 kHz and its zero to 30 kHz. The cost is a slower loop at the other corners, where the
+crossover falls to 36 kHz at ss_hot.
 
-.. list-table:: Loop estimate at 300 mA, with Ri from development runs of the stage bench at each corner
+The estimate below uses the usual sampled-data model of peak-current-mode control, in which the ramp moves the
+current loop's low-frequency pole up and sets the Q of the double pole at half the switching frequency, with
+Q = 1 / (pi (mc D' - 0.5)) and mc = 1 + Se/Sn. Ri is from the stage bench (the drop at 0.45 A times 25), Gm from
+err_amp_ac, the ramp from the slope bench, and the FB pole (445 kohm with 100 fF and about 0.45 pF of input pair)
+and Cp are counted. The model bench measures the margin itself, from a simulation of the model with each corner's
+block figures, and that figure is the one that the voltage_loop_margin row judges.
+
+.. list-table:: Loop estimate at 300 mA, with Ri, Gm and the ramp from development runs at each corner
    :header-rows: 1
 
    * - Corner
      - VIN (V)
      - Ri (V/A)
      - Gm (uS)
+     - Ramp (V/us)
      - Zero (kHz)
-     - Crossover, formula above (kHz)
-     - Crossover, with sampling (kHz)
+     - Crossover (kHz)
      - Sampling Q
      - Phase margin (deg)
+     - Gain margin
    * - tt
      - 5.0
      - 1.05
      - 8.82
-     - 30.4
-     - 106
-     - 97
-     - 0.45
-     - 48
+     - 0.77
+     - 22.8
+     - 68
+     - 0.49
+     - 65
+     - 5.6
    * - ss_cold
      - 3.0
      - 1.31
      - 7.43
-     - 25.4
-     - 76
-     - 73
-     - 0.55
-     - 60
+     - 0.77
+     - 19.0
+     - 51
+     - 0.98
+     - 75
+     - 6.7
    * - ss_hot
      - 3.0
      - 2.01
      - 7.10
-     - 23.3
-     - 52
-     - 52
-     - 1.14
-     - 69
+     - 0.70
+     - 17.4
+     - 36
+     - 3.5
+     - 78
+     - 6.2
    * - ff_cold
      - 5.5
      - 0.79
      - 10.66
-     - 40.0
-     - 145
-     - 118
-     - 0.33
-     - 31
+     - 0.83
+     - 29.9
+     - 88
+     - 0.36
+     - 51
+     - 4.4
 
-The crossover is at least 50 kHz at ss_hot and below 150 kHz at ff_cold, and the zero is below the crossover at every
-corner. The phase margin at ff_cold is short of 45 degrees. There the ramp (0.83 V/us) is large against the sensed
-up-slope (0.55 V/us), the sampling poles split, and one of them falls near 195 kHz, which costs about 30 degrees at
-crossover. Even with the zero far below the crossover the estimate stays near 45 degrees there, so a lower zero buys
-little and slows the loop everywhere else. The margin at ff_cold needs either a smaller ramp at high VIN or a Gm Rz
-that falls from ss_hot to ff_cold.
+The same estimate gives the first network 32 degrees at ff_cold and 49 at tt.
 
 Settling
 --------

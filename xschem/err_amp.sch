@@ -193,28 +193,28 @@ C {devices/lab_pin.sym} 1820 410 0 1 {name=l129 sig_type=std_logic lab=YO}
 C {devices/lab_pin.sym} 1780 440 0 0 {name=l130 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l131 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l132 sig_type=std_logic lab=YO}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 660 0 0 {name=RZ1 L=96 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 660 0 0 {name=RZ1 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l133 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 1800 690 0 0 {name=l134 sig_type=std_logic lab=RZ1}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l135 sig_type=std_logic lab=GND}
-T {Rz, four units of about 97 kohm, sets Gm Rz near 3.4 for the crossover} 1840 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 880 0 0 {name=RZ2 L=96 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Rz, four units of about 65 kohm, Gm Rz near 2.3 keeps the crossover below 90 kHz at ff_cold} 1840 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 880 0 0 {name=RZ2 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 850 0 0 {name=l136 sig_type=std_logic lab=RZ1}
 C {devices/lab_pin.sym} 1800 910 0 0 {name=l137 sig_type=std_logic lab=RZ2}
 C {devices/lab_pin.sym} 1780 880 0 0 {name=l138 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1100 0 0 {name=RZ3 L=96 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1100 0 0 {name=RZ3 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1070 0 0 {name=l139 sig_type=std_logic lab=RZ2}
 C {devices/lab_pin.sym} 1800 1130 0 0 {name=l140 sig_type=std_logic lab=RZ3}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l141 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2160 0 0 0 {name=RZ4 L=96 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 0 0 0 {name=RZ4 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l142 sig_type=std_logic lab=RZ3}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l143 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l144 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 220 0 0 {name=CZ1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 220 0 0 {name=CZ1 model=cap_mim_m3_1 W=82 L=82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 190 0 0 {name=l145 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2160 250 0 0 {name=l146 sig_type=std_logic lab=GND}
-T {Cz, two 6.8 pF units, zero near 30 kHz at tt} 2200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 440 0 0 {name=CZ2 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
+T {Cz, two 13.5 pF units, zero near 23 kHz at tt and 30 kHz at ff_cold} 2200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 440 0 0 {name=CZ2 model=cap_mim_m3_1 W=82 L=82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 410 0 0 {name=l147 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2160 470 0 0 {name=l148 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 660 0 0 {name=CP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
