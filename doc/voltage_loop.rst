@@ -114,7 +114,7 @@ bias, whose reference is the same resistor type as Rz. Gm Rz is 2.14 at ss_hot, 
 
 Ri varies by 2.5 times across the corners, so the crossover does too, and the network is set at ff_cold, where the
 margin is least. There the ramp (0.83 V/us) is large against the sensed up-slope (about 0.6 V/us), and the sampled
-current loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz. The first network (Rz of 387
+current loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz. The previous network (Rz of 387
 kohm, Cz of 13.5 pF) crossed over at about 120 kHz there with 32 degrees of margin, and the regulation run at ff_cold
 rang at about 125 kHz with a damping ratio near 0.3. Rz is now two thirds of that and Cz twice, which lowers the
 crossover at ff_cold to about 88 kHz and its zero to 30 kHz. The cost is a slower loop at the other corners, where the
@@ -181,19 +181,20 @@ block figures, and that figure is the one that the voltage_loop_margin row judge
      - 51
      - 4.4
 
-The same estimate gives the first network 32 degrees at ff_cold and 49 at tt.
+The same estimate gives the previous network 32 degrees at ff_cold and 49 at tt.
 
 Settling
 --------
 
 Once COMP has reached its final value, whatever part of it is still carried by Rz rather than by Cz is held by a FB
-error of (COMP - V(Cz)) / (Gm Rz), and that error decays with the slow closed-loop pole, close to the zero. The
-estimate puts that pole at 4.8 us at tt and 5.0 us at ss_hot, and a fit of VOUT over 20 to 45 us of a regulation run at
-ss_hot gives 5.25 us. Each run starts Cz at COMP's preset, while COMP settles at 1.36 V at ss_hot and 0.86 V at tt, so
-ss_hot sets the length of the runs. The regulation run lasts 55 us and the recovery runs 60 us. The bench judges the
-last 20 cycles, so the run must have settled about 20 us before its end.
+error of (COMP - V(Cz)) / (Gm Rz), and that error decays with the slow closed-loop pole, close to the zero. Rz Cz is
+7.0 us at tt and 9.1 us at ss_hot, and a fit of VOUT over 25 to 70 us of a regulation run at ss_hot gives 10.2 us. Each
+run starts Cz at COMP's preset, while COMP settles at 1.39 V at ss_hot and 0.88 V at tt, so ss_hot sets the length of
+the runs. The regulation run lasts 75 us and the recovery runs 85 us. The bench judges the last 20 cycles, so the run
+must have settled about 20 us before its end. The previous network (Rz Cz of 5.2 us at tt) needed 55 and 60
+us, and the lower crossover that the margin at ff_cold needs costs about a third more simulated time in every loop run.
 
-.. list-table:: Closed-loop runs at 300 mA, development runs with the sense amplifier's schematic (the README gives the sign-off run on the extracted sense amplifier)
+.. list-table:: Closed-loop runs at 300 mA, development runs in /work/runs/pm (the README gives the sign-off run)
    :header-rows: 1
 
    * - Bench
@@ -206,74 +207,63 @@ last 20 cycles, so the run must have settled about 20 us before its end.
      - tt, 5.0 V
      - COMP 0.9 V
      - 1.8016
-     - 0.860
-     - -0.09
+     - 0.883
+     - -0.07
+   * - loop
+     - tt, 3.0 V
+     - COMP 0.9 V
+     - 1.8001
+     - 1.201
+     - 0.05
    * - loop
      - ss_hot, 3.0 V
      - COMP 0.9 V
-     - 1.7967
-     - 1.362
-     - 0.59
+     - 1.7940
+     - 1.393
+     - 1.08
    * - loop
-     - ss_cold, 3.0 V
-     - COMP 0.9 V
-     - 1.8003
-     - 1.083
-     - -0.20
-   * - loop
-     - ff_cold, 5.5 V
+     - ff_cold, 5.5 V (55 us run)
      - COMP 0.9 V
      - 1.8057
-     - 0.743
-     - 0.02
+     - 0.764
+     - 0.00
    * - loop_recovery
-     - tt, 5.0 V
+     - ss_hot, 3.0 V (90 us run)
      - COMP 1.5 V, VOUT 1.746 V
-     - 1.8016
-     - 0.860
-     - -0.07
+     - 1.7951
+     - 1.393
+     - -0.18
    * - loop_recovery
-     - tt, 5.0 V
+     - ss_hot, 3.0 V (90 us run)
      - COMP 0.3 V, VOUT 1.854 V
-     - 1.8016
-     - 0.860
-     - 0.08
-   * - loop_recovery
-     - ss_hot, 3.0 V
-     - COMP 1.5 V, VOUT 1.746 V
-     - 1.7972
-     - 1.362
-     - -0.16
-   * - loop_recovery
-     - ss_hot, 3.0 V
-     - COMP 0.3 V, VOUT 1.854 V
-     - 1.7967
-     - 1.362
-     - 0.58
+     - 1.7944
+     - 1.393
+     - 0.53
 
-At ff_cold the regulation run rings at about 125 kHz, close to the estimated crossover, and each peak is about a seventh
-of the one before it. That is a damping ratio near 0.3, which agrees with the estimated 31 degrees of phase margin.
+With the previous network the regulation run at ff_cold rang at about 125 kHz, each peak about a seventh of the one before
+it. With the present network the same run shows no ringing in its 1 us averages, and VOUT is within 5 mV of its final
+value 20 us after the start.
 
-The low start at ss_hot is the slowest. COMP and Cz start at 0.3 V against a final 1.36 V, VOUT falls to about 1.40 V
-within 8 us, and it is back within 5 mV of its final value after about 35 us.
+The low start at ss_hot is the slowest. COMP and Cz start at 0.3 V against a final 1.39 V, VOUT falls to about 1.26 V
+within 8 us, and it is back within 5 mV of its final value after about 55 us.
 
 At ss_hot COMP sits 0.3 V below the upper clamp, and at 125 C the clamp's subthreshold current there is about 9 nA.
-That current lowers the amplifier's output resistance from 716 to 6.2 Mohm and moves FB by 1.3 mV, about 3 mV at VOUT,
-which is most of the 3 mV by which VOUT settles below 1.8 V at ss_hot. The settling hardly changes, because the
-resistance is still far above Rz.
+That current lowers the amplifier's output resistance from 716 to 6.2 Mohm and moves FB by about 2 mV, so VOUT settles
+about 5 mV below 1.8 V at ss_hot. The settling hardly changes, because the resistance is still far above Rz.
 
 COMP slew
 ---------
 
 When FB is 0.1 V away from REF, the amplifier delivers Gm times 0.1 V, so COMP steps through Rz and then moves at Gm
-0.1 V / (Cz + Cp). That rate equals 0.1 V times Gm Rz times 2 pi fz, so with the zero below a crossover of 50 kHz at
-ss_hot it cannot exceed about 0.1 V/us there, and the comp_slew_rate row (0.2 V/us) is not met. Two nonlinear boosts
-were tried, and both are described in doc/failures.rst. A boost that charges Cz only beyond a dead zone put the
-regulation run at tt into a limit cycle between the COMP clamps. A boost into COMP, limited to about 4 uA, kept tt
-and ss_hot stable, but it put the regulation run at ff_cold with VIN = 5.5 V into a limit cycle near 130 kHz. Any
-such boost grows with the process from ss_hot to ff_cold, while the loop's gain margin shrinks, so the row stays
-open. For errors that steer most of the pair's tail, the amplifier delivers its full 5 uA (tt),
-which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
+0.1 V / (Cz + Cp). That rate equals 0.1 V times Gm Rz times 2 pi fz, so with the zero below the crossover it cannot
+exceed about 0.1 V/us at ss_hot, and the comp_slew_rate row (0.2 V/us) is not met. The present network, with its lower
+crossover and zero, halves the rate again. Two nonlinear boosts were tried with the previous network, and both are
+described in doc/failures.rst. A boost that charges Cz only beyond a dead zone put the regulation run at tt into a limit
+cycle between the COMP clamps. A boost into COMP, limited to about 4 uA, kept tt and ss_hot stable, but it put the
+regulation run at ff_cold with VIN = 5.5 V into a limit cycle near 130 kHz. Any such boost grows with the process from
+ss_hot to ff_cold, while the loop's gain margin shrinks, so the row stays open. For errors that steer most of the
+pair's tail, the amplifier delivers its full 5 uA (tt), which moves COMP by up to 1.3 V through Rz at once and Cz at
+0.18 V/us.
 
 .. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, development runs of err_amp_slew
    :header-rows: 1
@@ -286,22 +276,38 @@ which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
      - tt
      - 0.048
      - 0.046
-   * - this design
+   * - previous network
      - tt
      - 0.074
      - 0.070
-   * - this design
+   * - previous network
      - ss_cold
      - 0.053
      - 0.057
-   * - this design
+   * - previous network
      - ss_hot
      - 0.039
      - 0.049
-   * - this design
+   * - previous network
      - ff_cold
      - 0.109
      - 0.096
+   * - present network
+     - tt
+     - 0.035
+     - 0.034
+   * - present network
+     - ss_cold
+     - 0.025
+     - 0.027
+   * - present network
+     - ss_hot
+     - 0.020
+     - 0.024
+   * - present network
+     - ff_cold
+     - 0.051
+     - 0.045
    * - boost into COMP, limited to 4 uA (removed)
      - ss_hot
      - 0.139
