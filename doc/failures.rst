@@ -257,3 +257,14 @@ zero gives no edge, and Icarus settled the continuous assignment of the latch's 
 waited for its edge, so the latch never saw the clear. The counter recovers on its first clk edge, but the latch has
 no clock during reset. Both clears are now always_comb, which Icarus runs once at time zero after every process has
 started, so the clear reaches the latch as an edge. The netlist is unchanged.
+
+Voltage loop: 32 degrees of margin at ff_cold
+---------------------------------------------
+
+With Rz of 387 kohm and Cz of 13.5 pF, the regulation run at ff_cold with VIN = 5.5 V rang at about 125 kHz with a
+damping ratio near 0.3. The current loop's transresistance is lowest there (0.79 V/A), so the crossover was highest
+(about 120 kHz), and the ramp is large against the sensed up-slope, which puts one of the sampling poles near 190 kHz.
+The sampled-data estimate gave 32 degrees. Rz is now two thirds of its value and Cz twice, which moves the crossover at
+ff_cold to about 88 kHz and the zero to 30 kHz (51 degrees estimated), and the same run no longer rings (run
+/work/runs/pm/loop_ff). The slow pole at the zero now takes about 10 us at ss_hot, so the loop runs were lengthened
+from 55 and 60 us to 75 and 85 us, and COMP's rate with FB 0.1 V off REF fell to 0.020 V/us at ss_hot.
