@@ -6,12 +6,12 @@ CONFIG := signoff/diopcm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-CORNER_BENCHES := loop loop_recovery iq sense_dc sense_step sense_loop osc osc_ref slope startup stage \
+CORNER_BENCHES := loop loop_recovery model iq sense_dc sense_step sense_loop osc osc_ref slope startup stage \
     slope_sum_dc pwm_comp_delay err_amp_ac err_amp_slew
 CROSSINGS := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 CROSSING_BENCHES := startup sense_dc sense_step osc slope_sum_dc pwm_comp_delay err_amp_ac stage
 
-.PHONY: all build netlist rtl typical corners crossings mismatch layout extract model logic check signoff test clean
+.PHONY: all build netlist rtl typical corners crossings mismatch layout extract model model-loop logic check signoff test clean
 
 all: build
 
@@ -65,7 +65,15 @@ build/layout/sense_amp.gds: layout/sense_amp.tcl
 extract: build/layout/sense_amp.gds build/xschem/sense_amp.spice
 	$(SIGNOFF) extract signoff/sense_amp.toml
 
-model logic:
+# Real-number model against the transistors at the typical corner
+model: build layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Voltage loop's shape from the model alone at the typical corner, for the planted model fault
+model-loop: build layout
+	$(SIGNOFF) sim tests/model_loop.toml model_loop --corner tt --samples 0 --out build/model_loop -j 1
+
+logic:
 	@echo "make $@: not built yet, see signoff/pending"
 	@false
 

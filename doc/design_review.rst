@@ -50,7 +50,7 @@ finding below was worked as a concrete case, and the plan was fixed before any c
      - moderate
      - The model's duty left out dead time, driver delays and the body diode, about 3.6 points.
      - The model bench measures them at each corner, and duty is compared at SW.
-     - model (not built yet)
+     - model at every corner (duty_error_pct)
    * - R8
      - moderate
      - Loop and model runs would take CI past 30 minutes.

@@ -88,12 +88,12 @@ xoff hs_low en_off vinp vdrv vdd18 0 sw_off snsp_off snsn_off stage
 iload_off sw_off 0 0.3
 
 .control
-dc iload_high 0.05 0.5 0.01
+dc iload_high 0.05 0.5 0.025
 let drop = v(vinp) - v(sw)
 wrdata model_stage_high.txt drop v(vsum)
-dc iload_low 0.05 0.5 0.01
+dc iload_low 0.05 0.5 0.025
 wrdata model_stage_low.txt v(sw_low)
-dc iload_off 0.05 0.5 0.01
+dc iload_off 0.05 0.5 0.025
 wrdata model_stage_off.txt v(sw_off)
 alter vhs_high dc = 0
 op
@@ -179,10 +179,12 @@ wrdata model_ea_drive.txt drive
 }
 
 # Start the oscillator, summer and comparator at the corner, trimmed, with the sense amplifier idle
-proc osc_deck {code data} {
+# The idle inputs take the Kelvin tap's 1 ohm and the off row's resistance, a
+# thousand times the switch's, as in the loop while the switch is off.
+proc osc_deck {code data row} {
     global bias_fixture
     return [string map [list @SUPPLIES@ [trim::supplies] @TIES@ [trim::ties $code] @DATA@ $data \
-                            @BIAS@ $bias_fixture] {
+                            @BIAS@ $bias_fixture @ROW@ [format %.4g $row]] {
 @SUPPLIES@
 @BIAS@
 xload_ea vin ib_ea model_bias_input
@@ -190,8 +192,8 @@ xload_ea vin ib_ea model_bias_input
 xosc vin 0 vdd18 ib_osc ref trim0 trim1 trim2 trim3 vramp on max osc
 con on 0 5f
 cmax max 0 5f
-rtap vin snsp 10
-rrow vin snsn 60
+rtap vin snsp 1
+rrow vin snsn @ROW@
 xsense vin 0 snsp snsn ib_sa vsns vsnr sense_amp
 xsum vin 0 ib_sum vsns vsnr vramp vsum slope_sum
 vthreshold threshold_source 0 pwl(0 0 1u 0.5)
@@ -306,7 +308,7 @@ set pulse_log [spicerun::finish $pulse]
 
 # Oscillator, ramp and comparator at the corner, beside the idle power-up of the closed loop
 set osc_data [file join $folder model_osc.txt]
-set osc [spicerun::start $folder model_osc [osc_deck $code $osc_data]]
+set osc [spicerun::start $folder model_osc [osc_deck $code $osc_data [expr {1000 * $hs_ron}]]]
 if {$mode eq "compare"} {
     set core [loopdeck::core $root $folder]
     set idle [loopdeck::idle $root $core $code $folder model_loop_idle]
@@ -385,14 +387,18 @@ set model_il [dict get $model il]
 set data [wave::read $record $model_columns]
 set model_cz [lindex [dict get $data cz] end]
 
-# Start the transistor run 0.15 V above the model's COMP with VOUT 2.5% low
+# Start the transistor run with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5% high
+# FB starts on the divider's share of VOUT. From the idle state's FB the
+# amplifier drove COMP into its clamp first, and VOUT overshot to 2.0 V at tt.
 if {$mode eq "compare"} {
     set transistor_comp [expr {$model_comp + 0.15}]
-    set transistor_vout [expr {1.8 * 0.975}]
+    set transistor_vout [expr {1.8 * 1.025}]
+    set transistor_fb [expr {$transistor_vout * 808.0 / 1800.0}]
     puts [format "model: transistor run from COMP %.3f V and VOUT %.3f V" $transistor_comp $transistor_vout]
     set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 32 \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
-                  {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)}]
+                  {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
+                  [format "v(fb)=%.5f" $transistor_fb]]
 }
 
 # Inject at the divider's top at whole fractions of the switching frequency

@@ -70,12 +70,13 @@ proc loopdeck::idle {root core code folder name} {
 # Return a run from the idle state with the preset output, inductor and COMP
 # Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate
 # with gear, because the trapezoidal rule stopped with a timestep error in the
-# oscillator at a maximum-duty cycle of the high start at tt.
-proc loopdeck::start {root core code idle folder name vout comp stop_us saves vectors} {
+# oscillator at a maximum-duty cycle of the high start at tt. more adds
+# initial conditions, such as FB's.
+proc loopdeck::start {root core code idle folder name vout comp stop_us saves vectors {more ""}} {
     set commands [join [list \
         ".include \"$idle\"" \
         ".options method=gear" \
-        ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$comp" \
+        [string trimright ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$comp $more"] \
         ".control" \
         "save $saves" \
         "tran 5n ${stop_us}u uic" \

@@ -96,9 +96,11 @@ of `signoff run` signs off: SIGNOFF PASS.
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
+| `make model` | Measures the block figures at the typical corner, runs the real-number model on them and compares its duty with a short closed-loop transistor run |
+| `make model-loop` | Runs the model alone at the typical corner and fails if its crossover leaves 50 to 150 kHz or its zero is not below it |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
 
-`make model` and `make logic` are not built yet, and signoff/pending lists them with every other open item.
+`make logic` is not built yet, and signoff/pending lists it with every other open item.
 
 ## The closed-loop benches
 
@@ -117,6 +119,7 @@ largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst g
 |---|---|
 | xschem/ | leaf schematics (bias, sense_amp, osc, slope_sum, pwm_comp, err_amp) and xschemrc |
 | spice/diopcm.spice | the controller core above the leaves, with the logic in d_cosim |
+| model/ | the real-number model of the controller and bench stage (SystemVerilog, with rtl/pwm_logic.sv inside) and its bench |
 | rtl/pwm_logic.sv | PWM latch, leading-edge blanking and maximum-duty clamp |
 | layout/ | the Magic script that draws the sense amplifier, and the script of its picture |
 | benches/ | ngspice decks and Tcl command benches, and the bench power stage (stage.spice) |
