@@ -20,7 +20,13 @@ foreach name {SIGNOFF_VDD SIGNOFF_VDD18 SIGNOFF_TEMP SIGNOFF_CORNER} {
 }
 set vdd $env(SIGNOFF_VDD)
 set vdd18 $env(SIGNOFF_VDD18)
-set cycles_kept 20
+
+# Judge the last 10 cycles, with the loop bench's drift rates as gates
+# The loop bench allows 5 mV of VOUT and 20 mV of COMP between the halves of
+# 20 cycles; over half the cycles that is 2.5 mV and 10 mV.
+set cycles_kept 10
+set vout_gate 0.0025
+set comp_gate 0.01
 
 # Bench stage and output filter, as benches/stage.spice holds them
 set stage_params {
@@ -237,7 +243,7 @@ set model_columns {on sw il vout comp top cz gate}
 
 # Return the settled figures of a record over its last cycles, or fail if it still drifts
 proc settled {path columns clock_level gate_level sw_level what} {
-    global cycles_kept
+    global cycles_kept vout_gate comp_gate
     set record [wave::read $path $columns]
     set xs [dict get $record x]
     set clock [dict get $record on]
@@ -248,7 +254,7 @@ proc settled {path columns clock_level gate_level sw_level what} {
     puts [format "model: %s, VOUT %.4f V, COMP %.4f V, drift %.2f mV and %.2f mV over the last %d cycles" \
               $what [dict get $result vout] [dict get $result comp] [expr {$vout_drift * 1e3}] \
               [expr {$comp_drift * 1e3}] $cycles_kept]
-    if {abs($vout_drift) > 0.005 || abs($comp_drift) > 0.02} {
+    if {abs($vout_drift) > $vout_gate || abs($comp_drift) > $comp_gate} {
         error "model: $what has not settled"
     }
     lassign [loopfit::duty $xs $clock [dict get $record sw] $clock_level $sw_level $cycles_kept] duty period
@@ -395,7 +401,7 @@ if {$mode eq "compare"} {
     set transistor_vout [expr {1.8 * 1.025}]
     set transistor_fb [expr {$transistor_vout * 808.0 / 1800.0}]
     puts [format "model: transistor run from COMP %.3f V and VOUT %.3f V" $transistor_comp $transistor_vout]
-    set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 32 \
+    set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 36 \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
                   [format "v(fb)=%.5f" $transistor_fb]]
