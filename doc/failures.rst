@@ -247,3 +247,32 @@ switched with almost no capacitance of their own behind very strong drivers: 1 a
 of the switch arrays, and only the junctions of 1 um devices on the cross-coupled pair. The gate resistances are now
 2.5 and 5 ohm, and lb and lt carry 10 fF of estimated wiring. A shunt conductance on every node with a tighter
 charge tolerance was tried as well, and it ran more than twice as slowly.
+
+Model bench: error amplifier limited too early
+----------------------------------------------
+
+The first model limited the amplifier's output with a tanh at the currents that the bench read with FB 0.2 V each
+side of REF, 1.76 uA at tt. Those were still inside the linear range (Gm times 0.2 V), so the model would have
+slewed COMP at less than half the real rate. The bench now sweeps FB 0.5 V each side of REF with COMP held and gives
+the model the whole curve as a table, which reaches 4.1 uA at tt.
+
+Model bench: transistor run started from a saturated amplifier
+--------------------------------------------------------------
+
+The first transistor run of the model bench at tt took FB from the idle state, where VOUT is 0 V. The amplifier drove
+COMP from 1.04 V into its upper clamp within 0.6 us, VOUT overshot to 2.02 V, and 32 us later VOUT still drifted by
+10.7 mV between the halves of the last 20 cycles. FB now starts at the divider's share of the preset VOUT. The run
+then overshot to 1.91 V and still drifted by 6.8 mV over the same cycles, with the slow closed-loop tail of about
+5 us. The model from the same start settled with a much smaller tail, so the difference comes from the first
+microseconds of the transistor run. The bench now judges the last 10 cycles of a 36 us run with the loop bench's
+drift rates (2.5 mV of VOUT and 10 mV of COMP between the halves), and the tt run drifted by 0.37 mV.
+
+Model: comparator edges out of order
+------------------------------------
+
+The model's comparator first scheduled each output edge after its own delay, 12.6 ns rising and 3.3 ns falling at
+ff_cold. When VSUM crossed COMP and back within the difference, the fall landed before the rise and the output stayed
+high with VSUM below COMP. In the phase margin run at ff_cold with 10 mV injected at a fifth of the switching
+frequency, every cycle then ended at the end of blanking, COMP went to its clamp and VOUT fell to 0.3 V, and that
+point read a loop gain of 0.009. An edge whose input has crossed back before the edge was due is now dropped, and
+tests/test_model.tcl runs the model from that start.

@@ -45,7 +45,9 @@ endmodule
 // PWM comparator
 // difference is VSUM - COMP, updated by the caller at each step. A sign change
 // is placed between the two updates by linear interpolation, and the output
-// follows it after the comparator's delay.
+// follows it after the comparator's delay. An edge whose input crossed back
+// before it was due is dropped, because the rising and falling delays differ
+// and a late rise would otherwise land after the fall that followed it.
 module diopcm_cmp (
     input  real  difference,
     input  real  delay_rise,
@@ -56,20 +58,28 @@ module diopcm_cmp (
     real previous = -1.0;
     real previous_time = 0.0;
     real crossing;
-    real wait_time;
+    int  crossings = 0;
 
     initial cmp_trip = 1'b0;
+
+    task automatic follow(int order, logic level, real wait_time);
+        #(wait_time > 0.0 ? wait_time : 0.0);
+        if (order == crossings)
+            cmp_trip = level;
+    endtask
 
     always @(difference) begin
         if ((difference > 0.0) != (previous > 0.0)) begin
             crossing = previous_time + ($realtime - previous_time) * previous / (previous - difference);
-            if (difference > 0.0) begin
-                wait_time = crossing + delay_rise - $realtime;
-                cmp_trip <= #(wait_time > 0.0 ? wait_time : 0.0) 1'b1;
-            end else begin
-                wait_time = crossing + delay_fall - $realtime;
-                cmp_trip <= #(wait_time > 0.0 ? wait_time : 0.0) 1'b0;
-            end
+            crossings++;
+            if (difference > 0.0)
+                fork
+                    follow(crossings, 1'b1, crossing + delay_rise - $realtime);
+                join_none
+            else
+                fork
+                    follow(crossings, 1'b0, crossing + delay_fall - $realtime);
+                join_none
         end
         previous = difference;
         previous_time = $realtime;

@@ -251,12 +251,13 @@ case_fails recovery_moving {loopfit::recovery $xs $ys 10e-6 0.02 10e-6} {still m
 # at 1.8 V from a start 3% low, and refuse a file with a line missing or garbled.
 set image [file join $::scratch diopcm_model.vvp]
 exec iverilog -g2012 -o $image [file join $root model diopcm_model.sv] [file join $root rtl pwm_logic.sv]
-proc model_run {params} {
+proc model_run {params {inject_hz 0} {inject_v 0} {start {0.3 1.746 0.9 0.9}}} {
     global image
+    lassign $start il vout comp cz
     set record [file join $::scratch model_record.txt]
     exec vvp -n $image +params=$params +out=$record +stop_us=60 +sample_ns=10 +load_ohm=6 +step_us=0 \
-        +step_load_ohm=6 +step_edge_ns=100 +inject_hz=0 +inject_v=0 +inject_us=0 +il0=0.3 +vout0=1.746 \
-        +comp0=0.9 +cz0=0.9 2>@1
+        +step_load_ohm=6 +step_edge_ns=100 +inject_hz=$inject_hz +inject_v=$inject_v +inject_us=5 +il0=$il \
+        +vout0=$vout +comp0=$comp +cz0=$cz 2>@1
     return [wave::read $record {on sw il vout comp top cz gate}]
 }
 set kept [file join $root tests cases model_params_tt.txt]
@@ -267,6 +268,18 @@ case model_regulates {
     set il [wave::mean $xs [dict get $record il] 40e-6 60e-6]
     expr {abs($vout - 1.8) < 0.01 && abs($il - 0.3) < 0.01}
 }
+
+# Keep regulating at ff_cold with 10 mV injected at a fifth of the switching frequency
+# A comparator that let a late rising edge land after the falling edge that
+# followed it stuck high from this start, the bench's, and VOUT fell to 0.3 V.
+case model_injected_ff_cold {
+    set params [file join $root tests cases model_params_ff_cold.txt]
+    set period [lindex [regexp -inline -line {^osc_period_s (\S+)} [read [set handle [open $params]]][close $handle]] 1]
+    set record [model_run $params [expr {1.0 / (5 * $period)}] 0.01 {0.30094 1.80568 0.76446 0.76462}]
+    set vout [wave::mean [dict get $record x] [dict get $record vout] 40e-6 60e-6]
+    expr {abs($vout - 1.8) < 0.02}
+}
+
 set lines [split [string trim [read [set handle [open $kept]]][close $handle]] \n]
 set missing [scratch params_missing.txt [join [lsearch -all -inline -not -regexp $lines {^sense_tau_s }] \n]]
 case_fails model_missing_param {model_run $missing} {sense_tau_s is missing}
