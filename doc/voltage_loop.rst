@@ -301,6 +301,126 @@ which moves COMP by up to 1.9 V through Rz at once and Cz at 0.35 V/us.
      - 0.447
      - 0.464
 
+Real-number model
+-----------------
+
+model/diopcm_model.sv is a timed real-number model of the controller and the bench stage, which you can run in
+Icarus (iverilog -g2012). It holds rtl/pwm_logic.sv itself, so the latch, blanking and duty clamp are the product's.
+The oscillator (diopcm_osc) and the PWM comparator (diopcm_cmp) are modules of their own, and osc_on, osc_max,
+cmp_trip and hs_on are signals of the top module diopcm_model, so that a bench of the logic can drive and watch them.
+The analog state is stepped on every edge of the 100 MHz clock and at every switching event:
+
+- SW is VIN less the high-side drop while the high side conducts, the low-side drop while the low side conducts, and
+  a diode drop below ground in the dead times.
+- The inductor (4.7 uH, 1.48 ohm), the output capacitor (2.2 uF, 10 mohm), the load and the 992 and 808 kohm
+  divider follow SW. FB carries 100 fF and the amplifier's input capacitance.
+- The amplifier drives COMP with its measured output current over REF - FB, plus its static current over COMP with
+  FB at REF, which holds its output resistance, offset and clamps. COMP carries Cp, and Rz in series with Cz.
+- VSUM is the ramp from each ON rise plus the sensed drop. The sensed drop follows the sense gain times the switch
+  drop plus the offset, with a delay and a time constant, once the rows conduct.
+- The comparator's output follows VSUM's crossing of COMP after its rising or falling delay, and the stage moves the
+  gates after its four delays from hs_on.
+
+The model stops with an error when a parameter is missing or is no number, when a line of the file does not parse,
+and when a run control is missing.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench (model/model.tcl, entered as the bench model) measures every parameter at its own corner from the
+transistor netlists, writes them to model_params.txt in its run folder, and runs the model on them.
+
+.. list-table:: Model parameters and the runs that measure them
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+   * - Switch resistances, diode drop and slope, sense gain and offset
+     - DC sweeps of the stage's load current from 0.05 to 0.5 A, with the high side on (its rows feeding the sense
+       amplifier and the summer), the low side on, and both off. The offset is referred to the sense input from VSUM
+       with the rows off, so the amplifier's input current in the rows is part of it.
+   * - Stage delays, sense delay and time constant
+     - A 600 ns pulse of hs_on through 1 kohm into the stage at 0.3 A, with the sense path attached. The delays run
+       from hs_on's crossing of half the logic rail to SW's crossings of VIN/2 and of half the diode drop. The sense
+       delay and time constant come from VSUM's 10% and 90% points after SW rises.
+   * - Gm, output admittance, Rz, Cz, Cp, FB capacitance, both current tables
+     - AC and DC runs of the error amplifier with COMP held and loaded by the comparator: Gm at 1 kHz, the output
+       admittance at 1 mHz, 1 kHz and 1 MHz, a COMP sweep from 0.1 to 1.9 V and an FB sweep 0.5 V each side of REF.
+   * - Period, maximum duty, MAX timing, ramp rate and start, comparator delays
+     - The trim search, then 12 us of the trimmed oscillator, summer and comparator at the corner, with the
+       sense amplifier idle and the comparator's threshold at 0.5 V.
+
+The bench then settles the model from COMP at 0.9 V and VOUT 3% low, and starts one closed-loop transistor run of
+36 us (scripts/loopdeck.tcl, the loop bench's circuit) with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5%
+high. Both are judged over their last 10 cycles, only once VOUT and COMP move by less than 2.5 mV and 10 mV between
+the halves of those cycles, and duty is the share of each cycle that SW spends above VIN/2. duty_error_pct is the
+model's duty less the transistors', in points.
+
+The loop gain comes from the model alone. A 10 mV sine is injected between VOUT and the divider's top at 4 to 40
+divisions of the switching frequency, so that every harmonic of the ripple drops out of the record. After 30 us the
+loop gain is read over whole periods as -VOUT/top at the injected frequency, and the crossover and its phase are
+interpolated between the two frequencies around it. recovery_us is the time from a 150 to 300 mA load step, made
+by the load's resistance with 100 ns edges, until VOUT stays within 2% of its final value.
+
+`make model` runs the bench at tt. `make model-loop` runs the same block runs and model without the transistor run
+(tests/model_loop.toml) and fails when the crossover at tt leaves 50 to 150 kHz or the zero is not below it. The
+planted fault fault_circuit_model, a tenth of the high-side switch's width in benches/stage.spice, is caught that way.
+
+.. list-table:: Model figures at 300 mA, from the runs in /work/runs/model/CORNER/spec/model/CORNER, one per corner
+   :header-rows: 1
+
+   * - Corner
+     - Model duty (%)
+     - Transistor duty (%)
+     - Duty error (points)
+     - Crossover (kHz)
+     - Zero (kHz)
+     - Phase margin (deg)
+     - Recovery (us)
+     - CPU (min)
+   * - tt, 5.0 V
+     - 45.438
+     - 45.454
+     - -0.016
+     - 83.95
+     - 30.57
+     - 55.48
+     - 7.705
+     - 6.4
+   * - ss_cold, 3.0 V
+     - 75.879
+     - 75.986
+     - -0.107
+     - 61.58
+     - 25.59
+     - 65.86
+     - 11.992
+     - 7.5
+   * - ss_hot, 3.0 V
+     - 75.819
+     - 75.993
+     - -0.175
+     - 41.46
+     - 23.43
+     - 76.89
+     - 16.623
+     - 6.4
+   * - ff_cold, 5.5 V
+     - 41.335
+     - 41.356
+     - -0.021
+     - 106.63
+     - 40.17
+     - 42.21
+     - 4.648
+     - 7.1
+
+The phase margin at ff_cold with VIN = 5.5 V is short of 45 degrees, as the estimate above expected, and the model
+gives 42.2 degrees there against the estimate's 31. The model's crossover at ss_hot (41.5 kHz) is below the 50 kHz
+that the loop was designed for, and below the estimate's 52 kHz, which takes the peak current as COMP over Ri. The
+cause of that difference has not been traced. Every duty error is within 0.2 points. The CPU time is the user and
+system time of `signoff sim` for that corner, and most of it is the transistor run.
+
 Testbenches
 -----------
 
@@ -319,3 +439,7 @@ Testbenches
      - The whole controller with the bench stage. Each run prints vout_drift_mv, the change of the mean VOUT from the
        first to the second half of the last 20 cycles, with its sign. The bench rejects a run whose VOUT drift exceeds
        5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT drift within 2.5 mV.
+   * - model
+     - The block runs, the real-number model and one short closed-loop transistor run at each corner. It prints
+       duty_error_pct, phase_margin_deg and recovery_us, with the model's crossover, zero and duty and the
+       transistors' duty.
