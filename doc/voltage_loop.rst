@@ -364,7 +364,9 @@ by the load's resistance with 100 ns edges, until VOUT stays within 2% of its fi
 
 `make model` runs the bench at tt. `make model-loop` runs the same block runs and model without the transistor run
 (tests/model_loop.toml) and fails when the crossover at tt leaves 50 to 150 kHz or the zero is not below it. The
-planted fault fault_circuit_model, a tenth of the high-side switch's width in benches/stage.spice, is caught that way.
+planted fault fault_circuit_model enters the high-side switch in benches/stage.spice at 40% of its width. The
+converter still regulates (1.780 V in the model at tt), but the crossover falls to 25.1 kHz, below the 30.6 kHz
+zero, and make model-loop fails on it, while it passes on the unpatched project.
 
 .. list-table:: Model figures at 300 mA, from the runs in /work/runs/model/CORNER/spec/model/CORNER, one per corner
    :header-rows: 1
