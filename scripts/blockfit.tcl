@@ -85,7 +85,6 @@ proc blockfit::network {low middle high} {
     set w1 [expr {2 * acos(-1) * $f1}]
     set w2 [expr {2 * acos(-1) * $f2}]
     set cp 0.0
-    set rz 0.0
     for {set pass 0} {$pass < 8} {incr pass} {
         # Cz from the middle frequency
         lassign [inverse [expr {[lindex $y1 0] - $conductance}] [expr {[lindex $y1 1] - $w1 * $cp}]] real imaginary
