@@ -97,9 +97,9 @@ of `signoff run` signs off: SIGNOFF PASS.
 | `make logic` | Runs the logic's testbench and reset test in Icarus and the stock OpenROAD flow on it (doc/logic.rst) |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
+| `make model` | Measures the block figures at the typical corner, runs the real-number model on them and compares its duty with a short closed-loop transistor run |
+| `make model-loop` | Runs the model alone at the typical corner and fails if its crossover leaves 50 to 150 kHz or its zero is not below it |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
-
-`make model` is not built yet, and signoff/pending lists it with every other open item.
 
 ## The closed-loop benches
 
@@ -107,10 +107,15 @@ The loop bench trims the oscillator first, at the corner's process and passives 
 production test would. It then powers the controller up idle for 4 us with the logic in reset and the stage disabled,
 and starts every run from that state with the inductor at 0.3 A, VOUT preset and COMP preset, because the whole circuit
 has no operating point that ngspice finds at every corner. The regulation run starts COMP at mid-range (0.9 V) and
-lasts 55 us. The recovery runs start COMP at 1.5 V and at 0.3 V with VOUT 3% off, side by side, and last 60 us. Each
+lasts 75 us. The recovery runs start COMP at 1.5 V and at 0.3 V with VOUT 3% off, side by side, and last 85 us. Each
 run is judged over its last 20 cycles, and only if VOUT and COMP moved by less than 5 mV and 20 mV from the first half
 of those cycles to the second. The bench prints the on-time of each of those cycles, COMP, VOUT, VOUT's drift and the
 largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst gives the loop's estimate.
+
+The model bench measures each block's figures at its corner with short transistor runs, runs the real-number model
+(model/diopcm_model.sv, with the RTL inside) on them, and compares the model's duty at SW with one 36 us closed-loop
+transistor run that starts with COMP 0.15 V above the model's answer and VOUT 2.5% high. The voltage loop's phase
+margin and the load-step recovery come from the model alone. doc/voltage_loop.rst describes it.
 
 ## Files
 
@@ -118,6 +123,7 @@ largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst g
 |---|---|
 | xschem/ | leaf schematics (bias, sense_amp, osc, slope_sum, pwm_comp, err_amp) and xschemrc |
 | spice/diopcm.spice | the controller core above the leaves, with the logic in d_cosim |
+| model/ | the real-number model of the controller and bench stage (SystemVerilog, with rtl/pwm_logic.sv inside) and its bench |
 | rtl/pwm_logic.sv | PWM latch, leading-edge blanking and maximum-duty clamp |
 | layout/ | the Magic script that draws the sense amplifier, and the script of its picture |
 | benches/ | ngspice decks and Tcl command benches, the bench power stage (stage.spice), and the logic's Icarus testbench and reset test |
