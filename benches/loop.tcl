@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root scripts spicerun.tcl]
 source [file join $root scripts cycles.tcl]
 source [file join $root scripts trim.tcl]
+source [file join $root scripts controller.tcl]
 lassign [spicerun::inputs] header netlist folder
 
 # Trim the oscillator as production test would
@@ -28,62 +29,10 @@ switch -- $mode {
 }
 set cycles_kept 20
 
-# Inline the core with a copy of the logic's image in the run folder
-# ngspice lowercases the strings of a model that a subcircuit uses, so the image
-# is named without a path, from the run folder where spicerun starts ngspice.
-file copy -force [file join $root build rtl pwm_logic.vvp] [file join $folder pwm_logic.vvp]
-set handle [open [file join $root spice diopcm.spice]]
-set core [string map [list {$ROOT/build/rtl/pwm_logic.vvp} pwm_logic.vvp] [read $handle]]
-close $handle
-if {[string first {$ROOT} $core] >= 0} {
-    error "loop: the core names another file under the project root"
-}
-
-# Write the circuit with its reset, enable and run commands
-proc circuit {reset enable commands} {
-    global root core code
-    return [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] \
-                            @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
-@CORE@
-.include "@ROOT@/benches/stage.spice"
-
-* Input supply with its source resistance and input capacitor
-* The controller and the drivers each take VIN through their own filter.
-vsup sup 0 {vdd}
-rsup sup vinp 10m
-cinp vinp 0 10u
-rvin sup vin 10
-cvin vin 0 100n
-rdrv sup vdrv 0.2
-cdrv vdrv 0 1u
-vlog log 0 {vdd18}
-rlog log vdd18 1
-cvdd18 vdd18 0 10n
-
-* Reference, clock and reset through their source resistance
-vref refs 0 0.808
-rref refs ref 1k
-vclk clks 0 pulse(0 {vdd18} 0 1n 1n 4n 10n)
-rclk clks clk 50
-vrst rsts 0 @RESET@
-rrst rsts rst_n 1k
-@TRIM@
-
-xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
-ven ens 0 @ENABLE@
-ren ens en 1k
-xstage hs_on en vinp vdrv vdd18 0 sw snsp snsn stage
-xout sw out fb 0 stage_output il0=0.3
-@COMMANDS@
-}]
-}
-
-# Power the controller up idle, with the logic in reset and the stage off
-# The whole circuit has no operating point that ngspice finds at every corner,
-# so the runs start from this idle state rather than from an operating point.
-set idle [file join $folder loop_idle.ic]
-spicerun::run $folder loop_idle [circuit 0 0 [join [list \
-    ".control" "tran 5n 4u uic" "wrnodev [file tail $idle]" ".endc"] \n]]
+# Build the controller and power it up idle
+set core [controller::core $root $folder]
+set ties [trim::ties $code]
+set idle [controller::idle $root $folder $core $ties il0=0.3]
 
 # Start every run from the idle state with the preset output, inductor and COMP
 # Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate
@@ -103,7 +52,8 @@ foreach {name start} $starts {
         "tran 5n ${stop_us}u uic" \
         "wrdata [file join $folder loop_$name.txt] v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)" \
         ".endc"] \n]
-    lappend runs [spicerun::start $folder loop_$name [circuit {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands]]
+    lappend runs [spicerun::start $folder loop_$name [controller::circuit $root $core $ties \
+        {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} il0=0.3 $commands]]
 }
 set failures {}
 foreach run $runs {

@@ -120,12 +120,12 @@ xsgoff sg_off sg_off_b vin gnd stage_inv wp=2 wn=2
 
 * Inductor, output capacitor, load and feedback divider
 * 1.48 ohm gives a Q of 20 at 1 MHz.
-.subckt stage_output sw out fb gnd il0=0
+.subckt stage_output sw out fb gnd il0=0 rl=6
 lout sw lmid 4.7u ic={il0}
 rlout lmid out 1.48
 cout out cesr 2.2u
 resr cesr gnd 10m
-rload out gnd 6
+rload out gnd {rl}
 rtop out fb 992k
 rbot fb gnd 808k
 cfb fb gnd 100f

@@ -1,11 +1,27 @@
 diopcm datasheet
 ================
 
-diopcm is the control core of a 1 MHz peak-current-mode buck converter for 3.0 to 5.5 V inputs. It senses the drop
-across the high-side PMOS switch through a 1:1000 sense row, amplifies it by 25, adds a compensation ramp, and ends
-each cycle when the sum reaches the error amplifier's output. Every analog block runs from VIN on 5 V thick-oxide
-devices. The PWM latch, leading-edge blanking and maximum-duty clamp are synthesisable SystemVerilog on the 1.8 V logic
-rail.
+diopcm is the control core of a 1 MHz peak-current-mode buck converter for 3.0 to 5.5 V inputs on SKY130 (sky130A).
+It senses the drop across the high-side PMOS switch through a 1:1000 sense row, amplifies it by 25, adds a
+compensation ramp, and ends each cycle when the sum reaches the error amplifier's output. Every analog block runs from
+VIN on 5 V thick-oxide devices. The PWM latch, leading-edge blanking and maximum-duty clamp are synthesisable
+SystemVerilog for sky130_fd_sc_hd on the 1.8 V logic rail. You supply the power stage, the sense rows, the reference,
+the clock and the trim code.
+
+Block diagram
+-------------
+
+::
+
+                   VIN (3.0 to 5.5 V)                                   VDD18 (logic rail)
+    SNSP, SNSN --> sense_amp --VSNS, VSNR--> slope_sum --VSUM--> pwm_comp --cmp_trip--+
+                                                ^                   ^ COMP            v
+     REF, TRIM0..3 --> osc --VRAMP--------------+                   |       pwm_logic  <-- CLK, RST_N
+                        |  ON, MAX -------------------------------- | ------>  |
+                        |                                     err_amp <-- FB, REF  | HS_ON
+     bias --> 5 uA to every block                                                  v
+                                                                         level shifter, drivers, switches,
+    SNSP, SNSN <------------------------ sense rows (1:1000) <------------ L, C, load (your power stage)
 
 Ports
 -----
@@ -27,7 +43,7 @@ Ports
      - Kelvin tap at the high-side switch source
    * - SNSN
      - input
-     - Sense node driven by the 1:1000 sense rows
+     - Sense node driven by the 1:1000 sense rows, at VIN while the switch is off
    * - REF
      - input
      - 0.808 V reference for the error amplifier and the oscillator's V-to-I converter
@@ -45,7 +61,7 @@ Ports
      - Switch command to the level shifter, high while the high-side switch is to conduct
    * - COMP
      - output
-     - Error amplifier output with its type-II network, clamped to 0.2 to 1.8 V
+     - Error amplifier output with its type-II network, clamped to about 0.3 to 1.7 V
 
 Blocks
 ------
@@ -65,18 +81,544 @@ Blocks
        is drawn (doc/layout.rst), and the benches simulate its extracted layout.
    * - osc
      - V-to-I converter (IREF = REF/RREF), an untrimmed string for UH = 1.25 REF and UL = 0.085 UH, a 4-bit trimmed
-       charging current into C1, comparators at UL and UH sized for matching (the UL pair W 60, L 0.5), and a
-       level-sensitive discharge that restarts the oscillator from any C1 voltage
+       charging current into C1, comparators at UL and UH sized for matching, and a level-sensitive discharge that
+       restarts the oscillator from any C1 voltage
    * - slope_sum
      - VSUM = (VSNS - VSNR) + 0.75 VRAMP, with a replica follower servo and a cascoded ramp mirror
    * - pwm_comp
      - Native NMOS input pair with a mirror second stage and a thick-oxide inverter on VDD18
    * - err_amp
-     - PMOS-input OTA with a 400 um2 pair in its own n-well, no degeneration, and cascoded 2:1 mirrors after the
-       pair, gm 7.1 to 10.7 uS over the corners, Rz 387 kohm, Cz 13.5 pF, Cp 0.2 pF, with clamps
-       (doc/voltage_loop.rst)
+     - PMOS-input OTA with a 400 um2 pair in its own n-well and no degeneration, cascoded 2:1 mirrors after the
+       pair, Rz 387 kohm, Cz 13.5 pF and Cp 0.2 pF, with clamps on COMP (doc/voltage_loop.rst)
    * - pwm_logic
      - Latch set by the rising edge of ON, reset by the comparator after 8 clock cycles of blanking, or by MAX
+
+Operation
+---------
+
+Each cycle starts when the oscillator's ramp passes its lower threshold UL. ON rises, the logic sets its latch and
+HS_ON rises, and your level shifter and driver turn the high-side switch on. Once SW is within about 0.3 V of VIN, the
+sense row connects SNSN to the switch drain, so the amplifier sees the switch drop (5 to 40 mV at the loads of the
+specification) as a step from zero. The amplifier settles to 25 times that drop within 150 ns. The summer adds 0.75
+times the ramp, and the comparator trips when the sum reaches COMP. The trip resets the latch unless blanking is still
+active, which lasts 8 clock cycles (80 ns) from ON's rising edge. MAX, at the ramp's upper threshold UH, resets the latch
+in any case, so the duty cycle never exceeds 1 - UL/UH (91.5%) less the discharge and comparator delays.
+
+The error amplifier compares FB with REF and sets COMP, and so the peak inductor current. Its type-II network is
+inside the IP. The loop crosses over near 52 kHz at ss_hot with VIN = 3.0 V and near 118 kHz at ff_cold with VIN =
+5.5 V, by the estimate in doc/voltage_loop.rst, for the bench stage below.
+
+The oscillator's frequency is set by REF, one res_high_po resistor and one MIM capacitor, and it must be trimmed. Your
+production test chooses the code nearest 1.0 MHz at 27 C and VIN = 5.0 V and blows the fuses. The 16 codes set the
+charging current from 0.70 to 1.35 of nominal, and code 8 is nominal. The benches trim the same way before every run at
+a corner, and the results below give the frequency that remains at the corner's own temperature and supply.
+
+Hold RST_N low until VIN and VDD18 are up. The bias and the oscillator start by themselves from a VIN ramp and from
+C1 left charged, and the results below give the time to the first ON pulse in both cases.
+
+Power stage
+~~~~~~~~~~~
+
+The integrated power stage and its bootstrap driver are not part of this release. The benches use the stage in
+benches/stage.spice, which you can replace with your own. It holds a cross-coupled level shifter from VDD18 to VIN,
+break-before-make drivers with 10 to 25 ns of dead time, a pfet_g5v0d10v5 high-side switch of 120 mm (under 40 mV
+at 0.45 A and VIN = 3.0 V), an nfet_g5v0d10v5 low-side switch of 40 mm, two 1:1000 sense slices, 4.7 uH with 1.48 ohm,
+2.2 uF with 10 mohm, a 6 ohm load and a 992 kohm and 808 kohm divider. Your stage must give the same sense row ratio
+and a high-side on-resistance of 20 to 89 mohm, because the current loop's gain is 25 times that resistance and the
+voltage loop is compensated for that range.
+
+Waveforms
+---------
+
+The plots are drawn by ``make plots`` (scripts/plots.tcl, gnuplot) from the wrdata files of the benches that it runs
+at tt through ``signoff sim signoff/diopcm.toml BENCH --corner tt --samples 0 --out build/plots/BENCH -j 1``. Each
+caption names its bench. The plots in this release were drawn from the sources of commit @PLOTS_COMMIT@.
+
+.. figure:: sense_transfer.png
+
+   Sense amplifier transfer at tt, extracted layout, from the sense_dc bench. The dashed line is the ideal gain of 25.
+
+.. figure:: sense_step.png
+
+   Sense amplifier response to a 40 mV step with 10 ns edges at tt, extracted layout, from the sense_step bench.
+
+.. figure:: osc_ramp.png
+
+   Oscillator ramp (VRAMP) with ON and MAX at tt after trim, from the osc bench.
+
+.. figure:: loop.png
+
+   Whole controller with the bench stage at 300 mA, tt and VIN = 5.0 V, started with COMP at 0.9 V, from the loop
+   bench. The bottom panel shows the inductor current and HS_ON over three cycles at the end of the run.
+
+.. figure:: loadstep.png
+
+   Load step from 150 to 300 mA at tt and VIN = 5.0 V, from ``make loadstep`` (benches/loadstep.tcl).
+
+.. figure:: sense_amp_layout.png
+
+   Sense amplifier layout, drawn by layout/sense_amp.tcl and pictured by layout/plot.py.
+
+Load step
+---------
+
+``make loadstep`` runs the whole controller with the bench stage at tt and VIN = 5.0 V, outside CI. The output is
+loaded by 12 ohm (150 mA) and settles for 30 us from COMP at 0.75 V. At 30 us a second 12 ohm load is switched in by an
+nfet_g5v0d10v5 of 20 mm whose gate is driven from VIN through 100 ohm with 20 ns edges. The undershoot is the mean
+VOUT over the 5 us before the step less the lowest VOUT after it. The recovery is the time from the step until VOUT
+enters a band of 2% of its final value for the last time, where the final value is the mean over the last 5 us of the
+60 us run. The bench refuses a run whose VOUT drifted by more than 5 mV over the 5 us before the step, and one whose
+final value still moves.
+
+.. list-table:: Load step from 150 to 300 mA, tt, VIN = 5.0 V
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Undershoot (mV)
+     - @UNDERSHOOT@
+     - not run yet
+   * - Recovery to within 2% (us)
+     - @RECOVERY@
+     - not run yet
+
+@LOADSTEP_RUN@
+
+Performance
+-----------
+
+Every figure in the tables below comes from signoff's spec/table.md and spec/values.csv of the run named at the top
+of the section. The Source column says what the figure was simulated on: the model, the schematics, or the extracted
+sense amplifier with the other blocks' schematics. Rows that are not measured yet (the model, the logic and the
+digital flow) say so. Only the last line of ``signoff run`` signs off, and every row that is not met stands in
+signoff/pending. To refill the section from a run, use the following command.
+
+.. code-block:: sh
+
+   tclsh scripts/datasheet_tables.tcl build/signoff/diopcm "the run's description"
+
+.. results: generated by scripts/datasheet_tables.tcl
+
+.. Generated by scripts/datasheet_tables.tcl from the signoff run that .ci/run made on a clean clone of commit 396cd31, which ended in SIGNOFF OPEN. Do not edit.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 9 6 12 16 13 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Range
+     - Status
+     - Source
+   * - Sense gain, slope over 5 to 40 mV inputs (extracted)
+     - at least 23.25, at most 26.75
+     - 24.482
+     - V/V
+     - ff_cold
+     - 24.482 to 24.728
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense output within 2% of final after a 40 mV step with 10 ns edges (extracted)
+     - at most 150
+     - 123.2
+     - ns
+     - ss_hot
+     - 51.9 to 123.2
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense settling within 100 ns (extracted)
+     - at most 100
+     - 123.2
+     - ns
+     - ss_hot
+     - 51.9 to 123.2
+     - missed on the schematic (stretch)
+     - sense amplifier extracted, other blocks schematic
+   * - Sense input offset, untrimmed, every mismatch sample (schematic)
+     - at least -4, at most 4
+     - -2.8013
+     - mV
+     - tt sample 24
+     - -2.8013 to 1.2244
+     - met on the schematic
+     - schematic
+   * - Phase margin of the sense amplifier's local loop
+     - at least 45
+     - 67.44
+     - deg
+     - ff_cold
+     - 67.44 to 74.15
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Oscillator frequency (transistors)
+     - at least 0.8, at most 1.2
+     - 0.9297
+     - MHz
+     - ss_hot
+     - 0.9297 to 1.048
+     - met on the schematic
+     - schematic
+   * - Maximum duty cycle, 1 - UL/UH (transistors)
+     - at least 85, at most 92
+     - 88.139
+     - %
+     - ss_hot
+     - 88.139 to 88.586
+     - met on the schematic
+     - schematic
+   * - Phase margin of the oscillator's V-to-I reference loop
+     - at least 45
+     - 68.603
+     - deg
+     - ff_cold
+     - 68.603 to 72.291
+     - met on the schematic
+     - schematic
+   * - Compensation ramp added to the sensed signal (transistors)
+     - at least 0.6
+     - 0.7046
+     - V/us
+     - ss_hot
+     - 0.7046 to 0.8305
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Main switch drop at 0.45 A with the gate driven from VIN = 3.0 V
+     - at most 40
+     - 36.234
+     - mV
+     - ss_hot vdd=3.0
+     - 21.259 to 36.234
+     - met
+     - bench stage
+   * - Output at 300 mA, typical corner (transistors)
+     - at least 1.746, at most 1.854
+     - 1.8016
+     - V
+     - tt
+     - 1.8016 to 1.8016
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Output at 300 mA (transistors)
+     - at least 1.746, at most 1.854
+     - 1.8056
+     - V
+     - ff_cold
+     - 1.7946 to 1.8056
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Largest cycle-to-cycle change of peak inductor current at VIN = 3.0 V (transistors)
+     - at most 5
+     - 0.054
+     - %
+     - ss_hot vdd=3.0
+     - 0.037 to 0.054
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - VIN current of the five blocks and their bias, logic and power stage excluded (transistors)
+     - at most 1
+     - 0.40121
+     - mA
+     - tt
+     - 0.40121 to 0.40121
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Time from the start of a 10 us VIN ramp until the bias and the oscillator reference are within 5% of final (transistors)
+     - at most 30
+     - 9.3
+     - us
+     - ff_cold
+     - 7 to 9.3
+     - met on the schematic
+     - schematic
+   * - Model duty minus transistor duty at 300 mA, in percentage points (model against transistors)
+     - at least -2, at most 2
+     - --
+     - %
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Phase margin of the voltage loop (model with each corner's block figures)
+     - at least 45
+     - --
+     - deg
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Recovery to within 2% after a 150 to 300 mA load step (model)
+     - at most 20
+     - --
+     - us
+     - --
+     - --
+     - not measured (stretch)
+     - not measured
+   * - Failed checks of the logic bench
+     - at most 0
+     - --
+     - --
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Outputs unknown after reset
+     - at most 0
+     - --
+     - --
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Routing violations after the stock flow
+     - at most 0
+     - --
+     - --
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Worst setup slack, slow corner, 5% derate
+     - at least 0
+     - --
+     - ns
+     - --
+     - --
+     - not measured
+     - not measured
+   * - Worst hold slack, fast corner, 5% derate
+     - at least 0
+     - --
+     - ns
+     - --
+     - --
+     - not measured
+     - not measured
+   * - First ON pulse after the start of a 10 us VIN ramp (transistors)
+     - at most 30
+     - 6.083
+     - us
+     - ss_hot
+     - 2.373 to 6.083
+     - met on the schematic
+     - schematic
+   * - First ON pulse with C1 preset to VIN and VIN up (transistors)
+     - at most 5
+     - 0.137
+     - us
+     - ss_hot
+     - 0.088 to 0.137
+     - met on the schematic
+     - schematic
+   * - C1 discharge and comparator delays, from the maximum duty and UL/UH (transistors)
+     - at most 60
+     - 39.91
+     - ns
+     - ss_hot
+     - 30.3 to 39.91
+     - met on the schematic
+     - schematic
+   * - Oscillator VIN current over whole cycles, typical corner (transistors)
+     - at most 130
+     - 116.31
+     - uA
+     - tt
+     - 116.31 to 116.31
+     - met on the schematic
+     - schematic
+   * - Maximum duty at trim code 8, every mismatch sample (transistors)
+     - at least 85, at most 92
+     - 87.143
+     - %
+     - tt sample 13
+     - 87.143 to 88.6
+     - met on the schematic
+     - schematic
+   * - Sense settling with -4 mV of offset inserted (schematic)
+     - at most 150
+     - 116.1
+     - ns
+     - ss_hot
+     - 48.55 to 116.1
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense settling with +4 mV of offset inserted (schematic)
+     - at most 150
+     - 133.3
+     - ns
+     - ss_hot
+     - 57.14 to 133.3
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense output overshoot after a 40 mV step with 10 ns edges
+     - at most 2
+     - 0.503
+     - %
+     - ff_cold
+     - 0.028 to 0.503
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense output overshoot with -4 mV of offset inserted
+     - at most 2
+     - 0.698
+     - %
+     - ff_cold
+     - 0.029 to 0.698
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Sense output overshoot with +4 mV of offset inserted
+     - at most 2
+     - 0.313
+     - %
+     - ff_cold
+     - 0.027 to 0.313
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - VSUM's largest departure from the sensed signal plus the ramp at the earliest end of blanking, 70 ns after ON rises (transistors)
+     - at most 12
+     - 3.187
+     - mV
+     - ff_cold
+     - 1.507 to 3.187
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - Output at 300 mA after starting with COMP at 1.5 V and at 0.3 V and VOUT 3% off (transistors)
+     - at least 1.746, at most 1.854
+     - 1.7946
+     - V
+     - ss_hot
+     - 1.7946 to 1.8016
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - VOUT change between the halves of the last 20 cycles of the regulation run (transistors)
+     - at least -2.5, at most 2.5
+     - 0.597
+     - mV
+     - ss_hot
+     - -0.007 to 0.597
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - VOUT change between the halves of the last 20 cycles of each recovery run (transistors)
+     - at least -2.5, at most 2.5
+     - 0.712
+     - mV
+     - ss_hot
+     - -0.174 to 0.712
+     - met on the schematic
+     - sense amplifier extracted, other blocks schematic
+   * - PWM comparator delay at 10 mV overdrive, rising output (transistors)
+     - at most 30
+     - 16.94
+     - ns
+     - ss_cold
+     - 10.426 to 16.94
+     - met on the schematic
+     - schematic
+   * - PWM comparator delay at 10 mV overdrive, falling output (transistors)
+     - at most 30
+     - 11.44
+     - ns
+     - ss_cold
+     - 5.9699 to 11.44
+     - met on the schematic
+     - schematic
+   * - Gain of the summer on the sensed signal VSNS - VSNR (transistors)
+     - at least 0.98, at most 1.02
+     - 1.0042
+     - V/V
+     - ss_hot
+     - 1.0021 to 1.0042
+     - met on the schematic
+     - schematic
+   * - Error amplifier input offset, untrimmed, every mismatch sample (transistors)
+     - at least -8, at most 8
+     - 4.11
+     - mV
+     - tt sample 7
+     - -2.06 to 4.11
+     - met on the schematic
+     - schematic
+   * - COMP's lower clamp, FB held at 1.0 V (transistors)
+     - at least 0.2, at most 0.4
+     - 0.32342
+     - V
+     - ss_hot
+     - 0.29304 to 0.32342
+     - met on the schematic
+     - schematic
+   * - COMP's upper clamp, FB held at 0.6 V (transistors)
+     - at least 1.6, at most 1.8
+     - 1.7446
+     - V
+     - ff_cold
+     - 1.6719 to 1.7446
+     - met on the schematic
+     - schematic
+   * - COMP across 0.4 to 1.6 V with FB 0.1 V off REF through 445 kohm, each way (transistors)
+     - at least 0.2
+     - 0.038912
+     - V/us
+     - ss_hot
+     - 0.038912 to 0.096152
+     - missed on the schematic
+     - schematic
+
+Mismatch
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Samples
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+     - Unit
+   * - Sense input offset, untrimmed, every mismatch sample (schematic)
+     - tt
+     - 30
+     - -2.80126
+     - 1.22436
+     - -0.9228
+     - 0.953
+     - mV
+   * - Maximum duty at trim code 8, every mismatch sample (transistors)
+     - tt
+     - 30
+     - 87.143
+     - 88.6
+     - 88.18
+     - 0.366
+     - %
+   * - Error amplifier input offset, untrimmed, every mismatch sample (transistors)
+     - tt
+     - 30
+     - -2.06005
+     - 4.10997
+     - 0.653
+     - 1.35
+     - mV
+
+.. end of results
+
+Crossings
+~~~~~~~~~
+
+The specification's ranges also allow crossings of process, supply, temperature and passives that the four sign-off
+corners leave out. ``make crossings`` runs each block's shortest bench at those five crossings, and doc/corners.rst
+describes them. The table below is the one that doc/corners.rst includes.
+
+.. include:: corners_table.rst
 
 Changes from the published design
 ---------------------------------
@@ -88,19 +630,11 @@ with f = I1/(C1 UH) and D = 1 - UL/UH (section 1.4) are kept. The following chan
 
 - The NJFETs and the Zener clamp of the high-voltage regulator are removed, because 5 V thick-oxide devices carry the
   VIN side directly.
-- The NPN input of the sense amplifier becomes a common-gate PMOS pair. Its bias drops cancel in a resistor matched to
-  R4, and the ring-gate layout of the original is dropped.
-- The frequency rises from 420 kHz to 1 MHz, so that the inductor can be 4.7 uH.
+- The NPN input of the sense amplifier is replaced by a common-gate PMOS pair, whose bias drops cancel in a resistor
+  matched to R4.
+- The ring-gate layout of the original is dropped. The sense amplifier is drawn as common-centroid arrays of the kit's
+  devices (doc/layout.rst), and no total-dose hardness is claimed.
+- The frequency is raised from 420 kHz to 1 MHz, so that the inductor can be smaller (4.7 uH).
 - The oscillator's current comes from REF and a kit resistor, and only the charging current is trimmed, so the
-  frequency can be trimmed to 3% and the compensation ramp stays above 0.6 V/us at every corner.
+  frequency can be trimmed to within 3% and the compensation ramp stays above 0.6 V/us at every corner.
 - The logic is synthesisable SystemVerilog for sky130_fd_sc_hd, simulated with the analog blocks through d_cosim.
-
-The integrated power stage and the bootstrap driver are not part of this release. The benches use the power stage in
-benches/stage.spice, which you can replace with your own.
-
-Performance
------------
-
-The results table in the README is generated from the sign-off run that it names. Figures that are not yet met stand
-in signoff/pending with their measured value. doc/corners.rst gives the crossings of the specification's ranges that
-the four sign-off corners leave out, and the mismatch results.

@@ -1,0 +1,64 @@
+# Load step from 150 to 300 mA
+
+set root [pwd]
+source [file join $root scripts spicerun.tcl]
+source [file join $root scripts trim.tcl]
+source [file join $root scripts controller.tcl]
+source [file join $root scripts loadstep.tcl]
+lassign [spicerun::inputs] header netlist folder
+
+set step_us 30
+set stop_us 60
+set comp_start 0.75
+set band 0.02
+
+# Trim the oscillator as production test would
+set code [trim::for_corner $folder loadstep]
+
+# Build the controller at 150 mA and power it up idle
+set core [controller::core $root $folder]
+set ties [trim::ties $code]
+set output "il0=0.15 rl=12"
+set idle [controller::idle $root $folder $core $ties $output]
+
+# Switch a second 12 ohm load in at the step
+# The switch's gate is driven from VIN through 100 ohm with 20 ns edges, and
+# at 20 mm it adds about 0.2 ohm to the load.
+set data [file join $folder loadstep.txt]
+set commands [join [list \
+    ".include \"$idle\"" \
+    ".options method=gear" \
+    ".ic v(sw)=1.8 v(out)=1.8 v(xout.cesr)=0 v(comp)=$comp_start v(xdut.xea.nz)=$comp_start" \
+    "rstep out dstep 12" \
+    "xswitch dstep gstep 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20000 nf=400" \
+    "+ ad=2900 as=2914.5 pd=20116 ps=20216.58" \
+    "vstep steps 0 pulse(0 {vdd} ${step_us}u 20n 20n 1 2)" \
+    "rgate steps gstep 100" \
+    ".control" \
+    "save v(out) v(comp) v(hs_on) l.xout.lout#branch v(dstep)" \
+    "tran 5n ${stop_us}u uic" \
+    "wrdata [file join $folder loadstep.txt] v(out) l.xout.lout#branch v(comp) v(hs_on) v(dstep)" \
+    ".endc"] \n]
+spicerun::run $folder loadstep [controller::circuit $root $core $ties \
+    {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $output $commands]
+
+# Measure the step
+set record [wave::read $data {vout current comp gate switched}]
+set xs [dict get $record x]
+set step [expr {$step_us * 1e-6}]
+set result [loadstep::measure $xs [dict get $record vout] $step 5e-6 5e-6 $band]
+set before [wave::mean $xs [dict get $record current] [expr {$step - 5e-6}] $step]
+set after [wave::mean $xs [dict get $record current] [expr {$stop_us * 1e-6 - 5e-6}] [expr {$stop_us * 1e-6}]]
+puts [format "loadstep: VOUT %.4f V before and %.4f V after, lowest %.4f V" \
+          [dict get $result initial] [dict get $result final] [dict get $result minimum]]
+puts [format "loadstep: inductor current %.1f mA before and %.1f mA after" \
+          [expr {$before * 1e3}] [expr {$after * 1e3}]]
+puts [format "loadstep: VOUT drift %.2f mV over the 5 us before the step" [expr {[dict get $result drift] * 1e3}]]
+
+# Refuse a step taken before the loop had settled
+if {abs([dict get $result drift]) > 0.005} {
+    puts stderr "loadstep: the output had not settled at 150 mA before the step"
+    exit 1
+}
+puts [format "undershoot_mv = %.2f" [expr {[dict get $result undershoot] * 1e3}]]
+puts [format "recovery_us = %.2f" [expr {[dict get $result recovery] * 1e6}]]
