@@ -11,7 +11,8 @@ CORNER_BENCHES := loop loop_recovery iq sense_dc sense_step sense_loop osc osc_r
 CROSSINGS := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 CROSSING_BENCHES := startup sense_dc sense_step osc slope_sum_dc pwm_comp_delay err_amp_ac stage
 
-.PHONY: all build netlist rtl typical corners crossings mismatch layout extract model logic check signoff test clean
+.PHONY: all build netlist rtl typical corners crossings mismatch loadstep plots layout extract model logic check signoff \
+    test clean
 
 all: build
 
@@ -50,6 +51,14 @@ crossings: build layout
 # Rows with mismatch samples, 30 each at tt
 mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) sense_offset osc_mismatch err_amp_ac --corner tt
+
+# Transistor load step from 150 to 300 mA at tt, outside CI
+loadstep: build layout
+	$(SIGNOFF) sim benches/loadstep.toml loadstep --corner tt --samples 0 --out build/loadstep -j 1
+
+# Datasheet plots from bench runs at tt
+plots: build layout
+	tclsh scripts/plots.tcl
 
 # Sense amplifier layout, drawn by Magic from the project's root
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -9,7 +9,7 @@ lassign [spicerun::inputs] header netlist folder
 
 set step_us 30
 set stop_us 60
-set comp_start 0.75
+set comp_start 0.69
 set band 0.02
 
 # Trim the oscillator as production test would

@@ -84,9 +84,9 @@ From the signoff run that .ci/run made on a clean clone of commit cc7e268 in a f
 ## Using it
 
 You need the machine's EDA tools on PATH (ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Magic, netgen and
-KLayout), the sky130A PDK under $PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command that judges every
-figure against the locked limits in signoff/diopcm.limits.toml and signoff/sense_amp.limits.toml. Only the last line
-of `signoff run` signs off: SIGNOFF PASS.
+KLayout), the sky130A PDK under $PDK_ROOT, Tcl with tcllib, gnuplot for `make plots` (Debian's gnuplot-nox), and
+`signoff`, the sign-off command that judges every figure against the locked limits in signoff/diopcm.limits.toml and
+signoff/sense_amp.limits.toml. Only the last line of `signoff run` signs off: SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
@@ -94,6 +94,8 @@ of `signoff run` signs off: SIGNOFF PASS.
 | `make corners` | Runs every bench at every corner of its rows |
 | `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset) over 30 samples at tt |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
+| `make loadstep` | Runs the whole controller with the bench stage at tt through a load step from 150 to 300 mA, outside CI, and prints the undershoot and the recovery (benches/loadstep.tcl) |
+| `make plots` | Runs the sense, oscillator, loop and load-step benches at tt into build/plots/ and draws the datasheet's plots in doc/ with gnuplot |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
@@ -120,7 +122,7 @@ largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst g
 | rtl/pwm_logic.sv | PWM latch, leading-edge blanking and maximum-duty clamp |
 | layout/ | the Magic script that draws the sense amplifier, and the script of its picture |
 | benches/ | ngspice decks and Tcl command benches, and the bench power stage (stage.spice) |
-| scripts/ | netlisting, waveform, cycle and ramp measurements, the trim search, loop-breaking netlist copies, and the README and crossings tables |
+| scripts/ | netlisting, waveform, cycle, ramp and load-step measurements, the trim search, loop-breaking netlist copies, the controller setup of the closed-loop benches, the README, datasheet and crossings tables, and the datasheet plots |
 | signoff/ | the locked limits copies, the configurations and the pending list |
 | corners/ | the configuration of the crossings that make crossings runs |
 | doc/ | datasheet, voltage loop, layout, corners and crossings, design review, design failures |
