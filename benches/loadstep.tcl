@@ -12,6 +12,11 @@ set stop_us 60
 set comp_start 0.69
 set band 0.02
 
+# Average over whole windows of about ten cycles
+# VOUT ripples by about 15 mV at 1 MHz, and halves of a 5 us window left up to
+# 2 mV of it in the drift.
+set window 10e-6
+
 # Trim the oscillator as production test would
 set code [trim::for_corner $folder loadstep]
 
@@ -46,14 +51,15 @@ spicerun::run $folder loadstep [controller::circuit $root $core $ties \
 set record [wave::read $data {vout current comp gate switched}]
 set xs [dict get $record x]
 set step [expr {$step_us * 1e-6}]
-set result [loadstep::measure $xs [dict get $record vout] $step 5e-6 5e-6 $band]
-set before [wave::mean $xs [dict get $record current] [expr {$step - 5e-6}] $step]
-set after [wave::mean $xs [dict get $record current] [expr {$stop_us * 1e-6 - 5e-6}] [expr {$stop_us * 1e-6}]]
+set result [loadstep::measure $xs [dict get $record vout] $step $window $window $band]
+set before [wave::mean $xs [dict get $record current] [expr {$step - $window}] $step]
+set after [wave::mean $xs [dict get $record current] [expr {$stop_us * 1e-6 - $window}] [expr {$stop_us * 1e-6}]]
 puts [format "loadstep: VOUT %.4f V before and %.4f V after, lowest %.4f V" \
           [dict get $result initial] [dict get $result final] [dict get $result minimum]]
 puts [format "loadstep: inductor current %.1f mA before and %.1f mA after" \
           [expr {$before * 1e3}] [expr {$after * 1e3}]]
-puts [format "loadstep: VOUT drift %.2f mV over the 5 us before the step" [expr {[dict get $result drift] * 1e3}]]
+puts [format "loadstep: VOUT drift %.2f mV over the %.0f us before the step" \
+          [expr {[dict get $result drift] * 1e3}] [expr {$window * 1e6}]]
 
 # Refuse a step taken before the loop had settled
 if {abs([dict get $result drift]) > 0.005} {

@@ -165,10 +165,11 @@ Load step
 ``make loadstep`` runs the whole controller with the bench stage at tt and VIN = 5.0 V, outside CI. The output is
 loaded by 12 ohm (150 mA) and settles for 30 us from COMP at 0.69 V. At 30 us a second 12 ohm load is switched in by an
 nfet_g5v0d10v5 of 20 mm whose gate is driven from VIN through 100 ohm with 20 ns edges. The undershoot is the mean
-VOUT over the 5 us before the step less the lowest VOUT after it. The recovery is the time from the step until VOUT
-enters a band of 2% of its final value for the last time, where the final value is the mean over the last 5 us of the
-60 us run. The bench refuses a run whose VOUT drifted by more than 5 mV over the 5 us before the step, and one whose
-final value still moves.
+VOUT over the 10 us before the step less the lowest VOUT after it, so it includes half of the output ripple. The
+recovery is the time from the step until VOUT enters a band of 2% of its final value for the last time, where the final
+value is the mean over the last 10 us of the 60 us run. The bench refuses a run whose VOUT moved by more than 5 mV
+between the halves of the 10 us before the step, and one whose final value still moves by more than a twentieth of
+the band.
 
 .. list-table:: Load step from 150 to 300 mA, tt, VIN = 5.0 V
    :header-rows: 1

@@ -176,10 +176,14 @@ its fix.
    * - F7
      - moderate
      - A 150 to 300 mA load step at tt stopped ngspice with 'timestep too small' in the bench stage's level shifter.
-     - In part. The same error stopped a regulation run at tt once the sense amplifier was drawn, and the stage's
-       gate resistances (2.5 and 5 ohm) and the level shifter's node capacitance (10 fF) now keep every loop run going.
-       The load step itself is run together with the model's load-step comparison.
-     - loop and loop_recovery at every corner of their rows; the load step is not built yet (make loadstep)
+     - The bench stage keeps the gate resistances (2.5 and 5 ohm) and the level shifter's node capacitance (10 fF)
+       that baf05ab gave it after the same error stopped two regulation runs at tt. The step itself now runs through
+       (``make loadstep``): the whole controller with the stage at tt, settled at 150 mA, then a second 12 ohm load
+       switched in by an nfet_g5v0d10v5. The stop was not reproduced with the present leaves, neither with the stage
+       as it was before baf05ab nor with trapezoidal integration (doc/failures.rst). The stage's load became a
+       parameter (rl, 6 ohm by default), and the loop bench's waveform at tt is unchanged to the last digit.
+     - ``make loadstep`` (undershoot_mv, recovery_us) against the model's recovery_us, in the datasheet's load-step
+       table
    * - F8
      - moderate
      - One 45 us loop run took 6.5 to 7 minutes with 8 jobs on 8 cores, and CI 19 to 22 minutes before the model,

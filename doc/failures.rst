@@ -247,3 +247,17 @@ switched with almost no capacitance of their own behind very strong drivers: 1 a
 of the switch arrays, and only the junctions of 1 um devices on the cross-coupled pair. The gate resistances are now
 2.5 and 5 ohm, and lb and lt carry 10 fF of estimated wiring. A shunt conductance on every node with a tighter
 charge tolerance was tried as well, and it ran more than twice as slowly.
+
+Bench stage: timestep error after a load step
+---------------------------------------------
+
+In the first circuit, a load step from 150 to 300 mA during regulation at tt stopped ngspice with "timestep too small"
+in the bench stage's level shifter about 10 us after the step. The level shifter's cross-coupled nodes lb and lt then
+held only the junctions of 1 um PMOS devices behind 10 um pull-down devices, and the switch gates sat behind 1 and
+2 ohm. The same error later stopped two regulation runs at tt at lb and at the low-side gate, where those nodes switched
+faster than the integrator could follow, and the stage got 10 fF of estimated wiring on lb and lt and 2.5 and 5 ohm of
+gate resistance (baf05ab). With the present leaves the step runs through with that stage, and it also ran through
+with the stage as it was before baf05ab, both with gear and with trapezoidal integration, so the original stop could
+not be reproduced and its cause is taken from the regulation runs. The load-step bench (benches/loadstep.tcl) uses the
+stage unchanged apart from its load, which is now the parameter rl (6 ohm by default). The loop bench's waveform at tt
+with that change is identical to the one before it.

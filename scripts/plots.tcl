@@ -131,6 +131,7 @@ if {"loop" in $only} {
     set ylabel 'COMP (V)'
     plot '$loop' every 4 using (\$1*1e6):10 with lines lw 1 title 'COMP'
     set xrange \[50:53\]
+    set yrange \[-0.05:0.6\]
     set ylabel 'IL (A), hs\\_on (V)'
     set key top right horizontal
     plot '$loop' using (\$1*1e6):6 with lines lw 2 title 'IL', \
