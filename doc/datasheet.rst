@@ -132,7 +132,9 @@ Waveforms
 
 The plots are drawn by ``make plots`` (scripts/plots.tcl, gnuplot) from the wrdata files of the benches that it runs
 at tt through ``signoff sim signoff/diopcm.toml BENCH --corner tt --samples 0 --out build/plots/BENCH -j 1``. Each
-caption names its bench. The plots in this release were drawn from the sources of commit @PLOTS_COMMIT@.
+caption names its bench. The plots in this release come from runs at tt of the IP of commit 396cd31 with the benches
+of commit 3e01efe. The loop and load-step runs were made with the same commands into another folder and then plotted
+with ``tclsh scripts/plots.tcl -reuse``.
 
 .. figure:: sense_transfer.png
 
@@ -153,7 +155,9 @@ caption names its bench. The plots in this release were drawn from the sources o
 
 .. figure:: loadstep.png
 
-   Load step from 150 to 300 mA at tt and VIN = 5.0 V, from ``make loadstep`` (benches/loadstep.tcl).
+   Load step from 150 to 300 mA at tt and VIN = 5.0 V, from the loadstep bench (``make loadstep``), the run of the
+   load-step table below. The model's trace is added with ``tclsh scripts/plots.tcl -reuse -only loadstep -model
+   FILE`` once the model is run.
 
 .. figure:: sense_amp_layout.png
 
@@ -178,13 +182,17 @@ the band.
      - Transistors
      - Model
    * - Undershoot (mV)
-     - @UNDERSHOOT@
+     - 130.15
      - not run yet
    * - Recovery to within 2% (us)
-     - @RECOVERY@
+     - 6.97
      - not run yet
 
-@LOADSTEP_RUN@
+The transistor column comes from one run of the loadstep bench (``signoff sim benches/loadstep.toml loadstep --corner
+tt --samples 0 -j 1``) on the IP of commit 396cd31 with the benches of commit 3e01efe, which trimmed the oscillator
+to code 7. VOUT was 1.8022 V before the step, fell to 1.6720 V and settled at 1.8007 V, and the inductor current
+moved from 149.7 to 299.3 mA. The model's column is to be filled from model/diopcm_model.sv (recovery_us) at the same
+step. The specification's row holds the model's recovery within 20 us as a stretch goal.
 
 Performance
 -----------

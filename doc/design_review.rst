@@ -179,7 +179,8 @@ its fix.
      - The bench stage keeps the gate resistances (2.5 and 5 ohm) and the level shifter's node capacitance (10 fF)
        that baf05ab gave it after the same error stopped two regulation runs at tt. The step itself now runs through
        (``make loadstep``): the whole controller with the stage at tt, settled at 150 mA, then a second 12 ohm load
-       switched in by an nfet_g5v0d10v5. The stop was not reproduced with the present leaves, neither with the stage
+       switched in by an nfet_g5v0d10v5, with 130.15 mV of undershoot and 6.97 us of recovery to within 2% (the run
+       that the datasheet names). The stop was not reproduced with the present leaves, neither with the stage
        as it was before baf05ab nor with trapezoidal integration (doc/failures.rst). The stage's load became a
        parameter (rl, 6 ohm by default), and the loop bench's waveform at tt is unchanged to the last digit.
      - ``make loadstep`` (undershoot_mv, recovery_us) against the model's recovery_us, in the datasheet's load-step
