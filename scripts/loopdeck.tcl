@@ -20,8 +20,9 @@ proc loopdeck::core {root folder} {
 }
 
 # Return the circuit with its reset, enable and run commands
-proc loopdeck::circuit {root core code reset enable commands} {
-    return [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] \
+# output sets the output stage's initial inductor current and load.
+proc loopdeck::circuit {root core code reset enable commands {output il0=0.3}} {
+    return [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] @OUTPUT@ $output \
                             @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
 @CORE@
 .include "@ROOT@/benches/stage.spice"
@@ -52,7 +53,7 @@ xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp d
 ven ens 0 @ENABLE@
 ren ens en 1k
 xstage hs_on en vinp vdrv vdd18 0 sw snsp snsn stage
-xout sw out fb 0 stage_output il0=0.3
+xout sw out fb 0 stage_output @OUTPUT@
 @COMMANDS@
 }]
 }
@@ -60,10 +61,10 @@ xout sw out fb 0 stage_output il0=0.3
 # Power the controller up idle, with the logic in reset and the stage off; returns the state file
 # The whole circuit has no operating point that ngspice finds at every corner,
 # so the runs start from this idle state rather than from an operating point.
-proc loopdeck::idle {root core code folder name} {
+proc loopdeck::idle {root core code folder name {output il0=0.3}} {
     set idle [file join $folder $name.ic]
     spicerun::run $folder $name [circuit $root $core $code 0 0 [join [list \
-        ".control" "tran 5n 4u uic" "wrnodev [file tail $idle]" ".endc"] \n]]
+        ".control" "tran 5n 4u uic" "wrnodev [file tail $idle]" ".endc"] \n] $output]
     return $idle
 }
 

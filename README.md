@@ -84,9 +84,9 @@ From the signoff run that .ci/run made on a clean clone of commit cc7e268 in a f
 ## Using it
 
 You need the machine's EDA tools on PATH (ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Magic, netgen and
-KLayout), the sky130A PDK under $PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off command that judges every
-figure against the locked limits in signoff/diopcm.limits.toml and signoff/sense_amp.limits.toml. Only the last line
-of `signoff run` signs off: SIGNOFF PASS.
+KLayout), the sky130A PDK under $PDK_ROOT, Tcl with tcllib, gnuplot for `make plots` (Debian's gnuplot-nox), and
+`signoff`, the sign-off command that judges every figure against the locked limits in signoff/diopcm.limits.toml and
+signoff/sense_amp.limits.toml. Only the last line of `signoff run` signs off: SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
@@ -95,6 +95,8 @@ of `signoff run` signs off: SIGNOFF PASS.
 | `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset) over 30 samples at tt |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
 | `make logic` | Runs the logic's testbench and reset test in Icarus and the stock OpenROAD flow on it (doc/logic.rst) |
+| `make loadstep` | Runs the whole controller with the bench stage at tt through a load step from 150 to 300 mA, outside CI, and prints the undershoot and the recovery (benches/loadstep.tcl) |
+| `make plots` | Runs the sense, oscillator, loop and load-step benches at tt into build/plots/ and draws the datasheet's plots in doc/ with gnuplot |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
 | `make model` | Measures the block figures at the typical corner, runs the real-number model on them and compares its duty with a short closed-loop transistor run |
@@ -128,7 +130,7 @@ margin and the load-step recovery come from the model alone. doc/voltage_loop.rs
 | layout/ | the Magic script that draws the sense amplifier, and the script of its picture |
 | benches/ | ngspice decks and Tcl command benches, the bench power stage (stage.spice), and the logic's Icarus testbench and reset test |
 | flow/ | the OpenROAD flow's configuration, constraints and script for the logic |
-| scripts/ | netlisting, waveform, cycle and ramp measurements, the trim search, loop-breaking netlist copies, the README and crossings tables, and the readers of Icarus logs and flow reports |
+| scripts/ | netlisting, waveform, cycle and ramp measurements, the trim search, load-step, model-fit and network measurements, loop-breaking netlist copies, the closed-loop deck writer, the README, datasheet and crossings tables, the datasheet plots, and the readers of Icarus logs and flow reports |
 | signoff/ | the locked limits copies, the configurations and the pending list |
 | corners/ | the configuration of the crossings that make crossings runs |
 | doc/ | datasheet, voltage loop, layout, logic, corners and crossings, design review, design failures |
