@@ -11,11 +11,19 @@ if {[info exists env(SIGNOFF_DIR)] && [file isdirectory $env(SIGNOFF_DIR)]} {
 set rtl [file join $root rtl pwm_logic.sv]
 set benches [file join $root benches]
 
+# Start the model's converter away from regulation, as a wrong start would
+# COMP starts high with VOUT 3% low, so the first cycles run into the duty clamp.
+set model_arguments [list +params=[file join $benches logic_model_params.txt] \
+    +out=[file join $folder logic_model.txt] +check_us=50 +stop_us=60 +sample_ns=10 \
+    +load_ohm=6 +step_us=0 +step_load_ohm=6 +step_edge_ns=100 +inject_hz=0 +inject_v=0 +inject_us=0 \
+    +il0=0.3 +vout0=1.746 +comp0=1.5 +cz0=1.5]
+
 # Compile and run each bench, then read its count
-set figures {}
-foreach {name sources figure} [list \
-    logic_tb [list logic_tb.sv logic_stimulus.sv logic_checker.sv] failures \
-    logic_reset_tb [list logic_reset_tb.sv] unknown_outputs] {
+set figures {failures 0 unknown_outputs 0}
+foreach {name sources arguments figure} [list \
+    logic_tb [list logic_tb.sv logic_stimulus.sv logic_checker.sv] {} failures \
+    logic_model_tb [list logic_model_tb.sv logic_checker.sv ../model/diopcm_model.sv] $model_arguments failures \
+    logic_reset_tb [list logic_reset_tb.sv] {} unknown_outputs] {
     puts "logic: compile $name"
     set image [file join $folder $name.vvp]
     file delete $image
@@ -26,12 +34,12 @@ foreach {name sources figure} [list \
     simlog::run iverilog -g2012 -o $image {*}$files $rtl
 
     puts "logic: run $name"
-    set log [simlog::run vvp -n $image]
+    set log [simlog::run vvp -n $image {*}$arguments]
     set handle [open [file join $folder $name.log] w]
     puts $handle $log
     close $handle
     puts [simlog::narrative $log [list $figure]]
-    lappend figures $figure [simlog::count $log $figure]
+    dict incr figures $figure [simlog::count $log $figure]
 }
 
 foreach {figure value} $figures {

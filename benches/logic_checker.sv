@@ -156,6 +156,19 @@ module pwm_logic_checker #(
             wrong = 1'b0;
         end
 
+    // Fail the checks that a converter's own cycles must exercise
+    // A regulating loop never resets mid-cycle or trips on the set edge, so those
+    // checks are left to the directed stimulus.
+    task automatic report_loop();
+        if (!armed)
+            fail("reset", "rst_n was never asserted, so nothing was compared");
+        if (set_edges == 0) fail("set edge", "never exercised");
+        if (trips_after_blanking == 0) fail("trip after blanking", "never exercised");
+        $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d clamps",
+            set_edges, blank_ignored, trips_after_blanking, clamps);
+        $display("failures = %0d", failures);
+    endtask
+
     // Fail each check that the stimulus never exercised
     task automatic report();
         if (!armed)

@@ -38,11 +38,11 @@ In the controller the RTL runs in ngspice's d_cosim through Icarus. You run ever
 Testbench
 ---------
 
-benches/logic.tcl compiles and runs two Icarus benches (``iverilog -g2012``) and prints their counts as
+benches/logic.tcl compiles and runs three Icarus benches (``iverilog -g2012``) and prints their counts as
 ``failures = N`` and ``unknown_outputs = N``. It stops with an error when a compile or a run fails or when a count is
 missing, garbled or contradicted by FAIL lines in the log.
 
-The testbench (benches/logic_tb.sv) joins three modules, so that the same checks can later watch the logic inside the
+The testbench (benches/logic_tb.sv) joins three modules, and the same checker also watches the logic inside the
 real-number model:
 
 * pwm_logic_stimulus (benches/logic_stimulus.sv) drives the clock and 1 MHz oscillator and comparator waveforms. Each
@@ -76,6 +76,12 @@ real-number model:
 
 Each check must be exercised at least once, or it counts as a failure. The checker assumes that no set edge falls
 exactly on a clk edge, where the count of that edge would be a race in any simulator.
+
+The closed-loop case (benches/logic_model_tb.sv) runs the RTL inside model/diopcm_model.sv with the block figures
+that the model bench wrote at tt (benches/logic_model_params.txt). The converter starts with COMP at 1.5 V and VOUT 3%
+low, and the checker follows hs_on for 50 us, 50 cycles in the last run. A regulating loop never resets in the middle
+of a cycle or trips on the set edge, so this case must only exercise set edges and trips after blanking, and its
+failures add to the testbench's.
 
 Reset test
 ----------
