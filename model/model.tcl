@@ -6,6 +6,7 @@ source [file join $root scripts trim.tcl]
 source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts blockfit.tcl]
 source [file join $root scripts loopfit.tcl]
+source [file join $root scripts loadstep.tcl]
 source [file join $root scripts cycles.tcl]
 lassign [spicerun::inputs] header netlist folder
 
@@ -436,12 +437,14 @@ set zero [expr {1.0 / (2 * acos(-1) * $rz * $cz)}]
 set record [model_run model_load_step [model_controls 140 0.15 $model_vout $model_comp $model_cz \
                 load_ohm 12.0 step_us 80 step_load_ohm 6.0]]
 set data [wave::read $record $model_columns]
-set recovery [loopfit::recovery [dict get $data x] [dict get $data vout] 80e-6 0.02 10e-6]
+set step [loadstep::measure [dict get $data x] [dict get $data vout] 80e-6 10e-6 10e-6 0.02]
+set recovery [dict get $step recovery]
 
 puts [format "crossover_khz = %.2f" [expr {$crossover * 1e-3}]]
 puts [format "zero_khz = %.2f" [expr {$zero * 1e-3}]]
 puts [format "phase_margin_deg = %.2f" $margin]
 puts [format "recovery_us = %.3f" [expr {$recovery * 1e6}]]
+puts [format "undershoot_mv = %.2f" [expr {[dict get $step undershoot] * 1e3}]]
 puts [format "model_duty_pct = %.3f" [expr {[dict get $model duty] * 100}]]
 
 # Compare duty at SW over the settled cycles of the transistor run

@@ -132,37 +132,3 @@ proc loopfit::duty {xs clock sw clock_level sw_level count} {
     set span [expr {[lindex $edges end] - [lindex $edges 0]}]
     return [list [expr {$high / $span}] [expr {$span / $count}] $count]
 }
-
-# Return the time from step until ys stays within fraction of its final value
-# The final value is the mean over the last tail seconds, and it must not have
-# moved by more than a quarter of the band from the tail before.
-proc loopfit::recovery {xs ys step fraction tail} {
-    set end [lindex $xs end]
-    if {$end - 2 * $tail <= $step} {
-        error "loopfit: the record ends too soon after the step"
-    }
-    set final [wave::mean $xs $ys [expr {$end - $tail}] $end]
-    set before [wave::mean $xs $ys [expr {$end - 2 * $tail}] [expr {$end - $tail}]]
-    set band [expr {abs($final) * $fraction}]
-    if {$band <= 0} {
-        error "loopfit: the final value is zero"
-    }
-    if {abs($final - $before) > 0.25 * $band} {
-        error "loopfit: the record still moves at its end"
-    }
-    set last $step
-    set x0 ""
-    foreach x $xs y $ys {
-        if {$x > $step && abs($y - $final) > $band} {
-            set last $x
-            set outside 1
-        } elseif {$x > $step && [info exists outside] && $outside} {
-            set edge [expr {$y0 > $final ? $final + $band : $final - $band}]
-            set last [expr {$x0 + ($edge - $y0) * ($x - $x0) / double($y - $y0)}]
-            set outside 0
-        }
-        set x0 $x
-        set y0 $y
-    }
-    return [expr {$last - $step}]
-}

@@ -235,17 +235,6 @@ lassign [switching 0.76] xs clock sw
 case duty_other {near [lindex [loopfit::duty $xs $clock $sw 0.5 2.5 20] 0] 0.76 2e-3}
 case_fails duty_short {loopfit::duty $xs $clock $sw 0.5 2.5 40} {clock edges}
 
-# Check the recovery after a load step
-# VOUT dips 0.1 V at 10 us and returns with 2 us, so it is back within 36 mV
-# of 1.8 V after 2 ln(100/36) us.
-set dip {expr {$t < 10e-6 ? 1.8 : 1.8 - 0.1 * exp(-($t - 10e-6) / 2e-6)}}
-lassign [sampled 60e-6 5e-9 $dip] xs ys
-case recovery_known {near [loopfit::recovery $xs $ys 10e-6 0.02 10e-6] [expr {2e-6 * log(100 / 36.0)}] 0.01}
-lassign [sampled 60e-6 5e-9 {expr {$t < 10e-6 ? 1.8 : 1.8 + 0.05 * exp(-($t - 10e-6) / 4e-6)}}] xs ys
-case recovery_overshoot {near [loopfit::recovery $xs $ys 10e-6 0.02 10e-6] [expr {4e-6 * log(50 / 36.0)}] 0.01}
-lassign [sampled 60e-6 5e-9 {expr {1.75 + 1200.0 * $t}}] xs ys
-case_fails recovery_moving {loopfit::recovery $xs $ys 10e-6 0.02 10e-6} {still moves}
-
 # Run the model itself from a kept parameter file
 # The file was written by model/model.tcl at tt. The model must regulate VOUT
 # at 1.8 V from a start 3% low, and refuse a file with a line missing or garbled.
