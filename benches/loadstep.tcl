@@ -7,8 +7,8 @@ source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts loadstep.tcl]
 lassign [spicerun::inputs] header netlist folder
 
-set step_us 30
-set stop_us 60
+set step_us 40
+set stop_us 100
 set comp_start 0.69
 set band 0.02
 

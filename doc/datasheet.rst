@@ -89,7 +89,7 @@ Blocks
      - Native NMOS input pair with a mirror second stage and a thick-oxide inverter on VDD18
    * - err_amp
      - PMOS-input OTA with a 400 um2 pair in its own n-well and no degeneration, cascoded 2:1 mirrors after the
-       pair, Rz 387 kohm, Cz 13.5 pF and Cp 0.2 pF, with clamps on COMP (doc/voltage_loop.rst)
+       pair, Rz 259 kohm, Cz 27 pF and Cp 0.2 pF, with clamps on COMP (doc/voltage_loop.rst)
    * - pwm_logic
      - Latch set by the rising edge of ON, reset by the comparator after 8 clock cycles of blanking, or by MAX
 
@@ -105,8 +105,9 @@ active, which lasts 8 clock cycles (80 ns) from ON's rising edge. MAX, at the ra
 in any case, so the duty cycle never exceeds 1 - UL/UH (91.5%) less the discharge and comparator delays.
 
 The error amplifier compares FB with REF and sets COMP, and so the peak inductor current. Its type-II network is
-inside the IP. The loop crosses over near 52 kHz at ss_hot with VIN = 3.0 V and near 118 kHz at ff_cold with VIN =
-5.5 V, by the estimate in doc/voltage_loop.rst, for the bench stage below.
+inside the IP. The real-number model puts the loop's crossover at 28 kHz at ss_hot with VIN = 3.0 V, 57 kHz at tt
+and 75 kHz at ff_cold with VIN = 5.5 V, for the bench stage below, with at least 58 degrees of phase margin
+(doc/voltage_loop.rst).
 
 The oscillator's frequency is set by REF, one res_high_po resistor and one MIM capacitor, and it must be trimmed. Your
 production test chooses the code nearest 1.0 MHz at 27 C and VIN = 5.0 V and blows the fuses. The 16 codes set the
@@ -132,9 +133,11 @@ Waveforms
 
 The plots are drawn by ``make plots`` (scripts/plots.tcl, gnuplot) from the wrdata files of the benches that it runs
 at tt through ``signoff sim signoff/diopcm.toml BENCH --corner tt --samples 0 --out build/plots/BENCH -j 1``. Each
-caption names its bench. The plots in this release come from runs at tt of the IP of commit 396cd31 with the benches
-of commit 3e01efe. The loop and load-step runs were made with the same commands into another folder and then plotted
-with ``tclsh scripts/plots.tcl -reuse``.
+caption names its bench. The sense and oscillator plots come from runs at tt of the IP of commit 396cd31, whose sense
+amplifier and oscillator are unchanged since. The loop and load-step plots come from runs of the present network
+(the loop bench's run in /work/runs/pm/reg75 and ``make loadstep``), copied into build/plots and drawn with
+``tclsh scripts/plots.tcl -reuse -only loop,loadstep -model build/plots/model_step.txt``, where the model's file holds
+time and VOUT of the model bench's load step at tt (``make model-loop``, columns 1 and 8 of model_load_step.txt).
 
 .. figure:: sense_transfer.png
 
@@ -156,8 +159,7 @@ with ``tclsh scripts/plots.tcl -reuse``.
 .. figure:: loadstep.png
 
    Load step from 150 to 300 mA at tt and VIN = 5.0 V, from the loadstep bench (``make loadstep``), the run of the
-   load-step table below. The model's trace is added with ``tclsh scripts/plots.tcl -reuse -only loadstep -model
-   FILE`` once the model is run.
+   load-step table below, with the model's step at tt shifted onto the same time.
 
 .. figure:: sense_amp_layout.png
 
@@ -167,11 +169,11 @@ Load step
 ---------
 
 ``make loadstep`` runs the whole controller with the bench stage at tt and VIN = 5.0 V, outside CI. The output is
-loaded by 12 ohm (150 mA) and settles for 30 us from COMP at 0.69 V. At 30 us a second 12 ohm load is switched in by an
+loaded by 12 ohm (150 mA) and settles for 40 us from COMP at 0.69 V. At 40 us a second 12 ohm load is switched in by an
 nfet_g5v0d10v5 of 20 mm whose gate is driven from VIN through 100 ohm with 20 ns edges. The undershoot is the mean
 VOUT over the 10 us before the step less the lowest VOUT after it, so it includes half of the output ripple. The
 recovery is the time from the step until VOUT enters a band of 2% of its final value for the last time, where the final
-value is the mean over the last 10 us of the 60 us run. The bench refuses a run whose VOUT moved by more than 5 mV
+value is the mean over the last 10 us of the 100 us run. The bench refuses a run whose VOUT moved by more than 5 mV
 between the halves of the 10 us before the step, and one whose final value still moves by more than a twentieth of
 the band.
 
@@ -182,17 +184,20 @@ the band.
      - Transistors
      - Model
    * - Undershoot (mV)
-     - 130.15
-     - not run yet
+     - 148.9
+     - 134.4
    * - Recovery to within 2% (us)
-     - 6.97
-     - not run yet
+     - 14.08
+     - 14.68
 
-The transistor column comes from one run of the loadstep bench (``signoff sim benches/loadstep.toml loadstep --corner
-tt --samples 0 -j 1``) on the IP of commit 396cd31 with the benches of commit 3e01efe, which trimmed the oscillator
-to code 7. VOUT was 1.8022 V before the step, fell to 1.6720 V and settled at 1.8007 V, and the inductor current
-moved from 149.7 to 299.3 mA. The model's column is to be filled from model/diopcm_model.sv (recovery_us) at the same
-step. The specification's row holds the model's recovery within 20 us as a stretch goal.
+The transistor column comes from one run of ``make loadstep`` of the commit that moved the bench's step to 40 us, which
+trimmed the oscillator to code 7. The model's column comes from the model bench's own step at tt (``make
+model-loop``), made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured by
+the same procedure (scripts/loadstep.tcl). The model's undershoot is 10% smaller. Its load switches with 100 ns
+edges, while the bench's switch adds about 0.2 ohm and follows its gate through 100 ohm, and the difference was not
+traced further. The
+specification's row holds the model's recovery within 20 us as a stretch goal, and the results below give it at every
+corner.
 
 Performance
 -----------

@@ -367,7 +367,7 @@ transistor netlists, writes them to model_params.txt in its run folder, and runs
        sense amplifier idle and the comparator's threshold at 0.5 V.
 
 The bench then settles the model from COMP at 0.9 V and VOUT 3% low, and starts one closed-loop transistor run of
-36 us (scripts/loopdeck.tcl, the loop bench's circuit) with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5%
+56 us (scripts/loopdeck.tcl, the loop bench's circuit) with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5%
 high. Both are judged over their last 10 cycles, only once VOUT and COMP move by less than 2.5 mV and 10 mV between
 the halves of those cycles, and duty is the share of each cycle that SW spends above VIN/2. duty_error_pct is the
 model's duty less the transistors', in points.
@@ -376,15 +376,17 @@ The loop gain comes from the model alone. A 10 mV sine is injected between VOUT 
 divisions of the switching frequency, so that every harmonic of the ripple drops out of the record. After 30 us the
 loop gain is read over whole periods as -VOUT/top at the injected frequency, and the crossover and its phase are
 interpolated between the two frequencies around it. recovery_us is the time from a 150 to 300 mA load step, made
-by the load's resistance with 100 ns edges, until VOUT stays within 2% of its final value.
+by the load's resistance with 100 ns edges, until VOUT stays within 2% of its final value, measured as the load-step
+bench measures it (scripts/loadstep.tcl).
 
 `make model` runs the bench at tt. `make model-loop` runs the same block runs and model without the transistor run
 (tests/model_loop.toml) and fails when the crossover at tt leaves 50 to 150 kHz or the zero is not below it. The
 planted fault fault_circuit_model enters the high-side switch in benches/stage.spice at 40% of its width. The
 converter still regulates (1.780 V in the model at tt), but the crossover falls to 25.1 kHz, below the 30.6 kHz
-zero, and make model-loop fails on it, while it passes on the unpatched project.
+zero, and make model-loop fails on it, while it passes on the unpatched project. These fault figures were taken with the
+previous network. With the present one the crossover at tt is 57 kHz and the zero 22.8 kHz (build/model_loop).
 
-.. list-table:: Model figures at 300 mA, from the runs in /work/runs/model/CORNER/spec/model/CORNER, one per corner
+.. list-table:: Model figures at 300 mA with the present network, development runs in /work/runs/pm/model56 (tt, ss_cold, ss_hot, 56 us transistor run) and /work/runs/pm/model (ff_cold, 36 us transistor run); the README gives the sign-off run
    :header-rows: 1
 
    * - Corner
@@ -395,49 +397,47 @@ zero, and make model-loop fails on it, while it passes on the unpatched project.
      - Zero (kHz)
      - Phase margin (deg)
      - Recovery (us)
-     - CPU (min)
    * - tt, 5.0 V
      - 45.438
-     - 45.454
-     - -0.016
-     - 83.95
-     - 30.57
-     - 55.48
-     - 7.705
-     - 6.4
+     - 45.450
+     - -0.012
+     - 57.00
+     - 22.84
+     - 70.29
+     - 14.68
    * - ss_cold, 3.0 V
-     - 75.879
-     - 75.986
-     - -0.107
-     - 61.58
-     - 25.59
-     - 65.86
-     - 11.992
-     - 7.5
+     - 75.878
+     - 75.976
+     - -0.098
+     - 40.54
+     - 19.13
+     - 79.56
+     - 20.75
    * - ss_hot, 3.0 V
-     - 75.819
-     - 75.993
-     - -0.175
-     - 41.46
-     - 23.43
-     - 76.89
-     - 16.623
-     - 6.4
+     - 75.816
+     - 75.986
+     - -0.171
+     - 27.74
+     - 17.52
+     - 86.61
+     - 27.16
    * - ff_cold, 5.5 V
      - 41.335
-     - 41.356
-     - -0.021
-     - 106.63
-     - 40.17
-     - 42.21
-     - 4.648
-     - 7.1
+     - 41.362
+     - -0.027
+     - 75.05
+     - 29.99
+     - 58.17
+     - 9.14
 
-The phase margin at ff_cold with VIN = 5.5 V is short of 45 degrees, as the estimate above expected, and the model
-gives 42.2 degrees there against the estimate's 31. The model's crossover at ss_hot (41.5 kHz) is below the 50 kHz
-that the loop was designed for, and below the estimate's 52 kHz, which takes the peak current as COMP over Ri. The
-cause of that difference has not been traced. Every duty error is within 0.2 points. The CPU time is the user and
-system time of `signoff sim` for that corner, and most of it is the transistor run.
+Every corner has at least 45 degrees, and ff_cold, where the margin is least, has 58. With the previous network the
+model gave 42.2 degrees at ff_cold (crossover 106.6 kHz, zero 40.2 kHz) and 55.5 at tt (run /work/runs/model), against
+the estimate's 32 and 49. The model's crossovers lie below the estimate's at every corner (27.7 against 36 kHz at
+ss_hot), because the estimate takes the peak current as COMP over Ri and leaves out the sense path's delay and time
+constant. The cause of that difference has not been traced further. Every duty error is within 0.2 points. Load-step
+recovery is a stretch row, and ss_cold and ss_hot miss its 20 us, because the lower crossover there makes the loop
+slower. At tt the model's step agrees with the transistors' (doc/datasheet.rst). The transistor run takes most of the
+bench's time, about 8 minutes of wall time per corner with four runs on the machine.
 
 Testbenches
 -----------

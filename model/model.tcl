@@ -402,7 +402,7 @@ if {$mode eq "compare"} {
     set transistor_vout [expr {1.8 * 1.025}]
     set transistor_fb [expr {$transistor_vout * 808.0 / 1800.0}]
     puts [format "model: transistor run from COMP %.3f V and VOUT %.3f V" $transistor_comp $transistor_vout]
-    set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 36 \
+    set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 56 \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
                   [format "v(fb)=%.5f" $transistor_fb]]

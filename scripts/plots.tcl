@@ -130,7 +130,7 @@ if {"loop" in $only} {
     plot '$loop' every 4 using (\$1*1e6):8 with lines lw 1 title 'VOUT'
     set ylabel 'COMP (V)'
     plot '$loop' every 4 using (\$1*1e6):10 with lines lw 1 title 'COMP'
-    set xrange \[50:53\]
+    set xrange \[72:75\]
     set yrange \[-0.05:0.6\]
     set ylabel 'IL (A), hs\\_on (V)'
     set key top right horizontal
@@ -145,14 +145,16 @@ if {"loadstep" in $only} {
     set folder [bench benches/loadstep.toml loadstep]
     set load [record [file join $folder loadstep.txt] {vout current comp gate switched}]
     set overlay ""
+
+    # Shift the model's record so that its step, at 80 us in model/model.tcl, lies on the bench's at 40 us
     if {$model ne ""} {
         wave::read $model {vout}
-        set overlay ", '[file normalize $model]' using (\$1*1e6):2 with lines lw 2 dt 2 title 'VOUT, model'"
+        set overlay ", '[file normalize $model]' using (\$1*1e6-40):2 with lines lw 2 dt 2 title 'VOUT, model'"
     }
     draw loadstep "
-    set multiplot layout 2,1 title 'Load step from 150 to 300 mA at 30 us, tt, VIN = 5.0 V (loadstep)'
+    set multiplot layout 2,1 title 'Load step from 150 to 300 mA at 40 us, tt, VIN = 5.0 V (loadstep)'
     set xlabel 'Time (us)'
-    set xrange \[25:60\]
+    set xrange \[35:100\]
     set ylabel 'VOUT (V)'
     set key bottom right
     plot '$load' every 4 using (\$1*1e6):2 with lines lw 1 title 'VOUT, transistors'$overlay
