@@ -140,13 +140,15 @@ its fix.
      - The voltage loop crossed over at 26 to 29 kHz with its zero (43 kHz) above the crossover, and COMP moved at
        0.046 V/us with FB 0.1 V off REF. From the mid-range start at ss_hot VOUT fell to 1.557 V and still drifted
        after 45 us, and the low start there never settled within 60 us.
-     - Gm Rz near 3.4 puts the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, with the zero at 23 to
-       40 kHz, below the crossover at every corner (doc/voltage_loop.rst). The low start at ss_hot now settles at
-       1.795 V with 0.71 mV of drift in the sign-off run that the README names. The phase margin at ff_cold (31 degrees, estimated) and COMP's rate with FB
-       0.1 V off REF stay open. With the zero below a 50 kHz crossover that rate cannot exceed about 0.1 V/us at
-       ss_hot, and two slew boosts, onto Cz and into COMP, each put one corner's regulation run into a limit cycle
-       (doc/failures.rst).
-     - regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open)
+     - A first fix (Gm Rz near 3.4) put the crossover at 52 kHz at ss_hot and about 118 kHz at ff_cold, which left
+       ff_cold with VIN = 5.5 V ringing at 125 kHz (32 degrees estimated, 42.2 in the model). Rz is now two thirds
+       of that and Cz twice, so the model crosses over at 28 to 75 kHz with the zero below the crossover and at least
+       58 degrees of margin at every corner (doc/voltage_loop.rst). The lower crossover slows the tail, so the loop
+       runs last 75 and 85 us, and the low start at ss_hot settles within about 55 us. COMP's rate with FB 0.1 V off
+       REF stays open at 0.020 V/us at ss_hot. With the zero below the crossover that rate cannot exceed about
+       0.1 V/us there, and two slew boosts, onto Cz and into COMP, each put one corner's regulation run into a limit
+       cycle (doc/failures.rst).
+     - voltage_loop_margin, regulation_after_wrong_start, regulation_drift, recovery_drift, comp_slew_rate (open)
    * - F4
      - moderate
      - sense_amp held a 0 V source (Vloop) and osc held VPROBE and IPROBE for their AC benches. They are ideal
@@ -179,17 +181,19 @@ its fix.
      - The bench stage keeps the gate resistances (2.5 and 5 ohm) and the level shifter's node capacitance (10 fF)
        that baf05ab gave it after the same error stopped two regulation runs at tt. The step itself now runs through
        (``make loadstep``): the whole controller with the stage at tt, settled at 150 mA, then a second 12 ohm load
-       switched in by an nfet_g5v0d10v5, with 130.15 mV of undershoot and 6.97 us of recovery to within 2% (the run
-       that the datasheet names). The stop was not reproduced with the present leaves, neither with the stage
+       switched in by an nfet_g5v0d10v5, with 148.9 mV of undershoot and 14.08 us of recovery to within 2% with the
+       present network, against 134.4 mV and 14.68 us in the model (the datasheet's load-step table). The stop was not reproduced with the present leaves, neither with the stage
        as it was before baf05ab nor with trapezoidal integration (doc/failures.rst). The stage's load became a
        parameter (rl, 6 ohm by default), and the loop bench's waveform at tt is unchanged to the last digit.
-     - ``make loadstep`` (undershoot_mv, recovery_us) against the model's recovery_us, in the datasheet's load-step
+     - ``make loadstep`` (undershoot_mv, recovery_us) against the model's step at tt, in the datasheet's load-step
        table
    * - F8
      - moderate
      - One 45 us loop run took 6.5 to 7 minutes with 8 jobs on 8 cores, and CI 19 to 22 minutes before the model,
        logic, flow, layout and faults.
-     - The regulation run needs 55 us, not less, because Cz settles with about 5 us. The loop benches come first in
-       the configuration, and the two recovery starts run side by side, so the longest bench takes about two loop
-       runs. .ci/run on clean clones took 1377 s (fe50aa2) and 1049 s (cc7e268).
+     - The regulation run needs 75 us and the recovery runs 85 us, not less, because the slow pole at the zero takes
+       about 10 us at ss_hot. The loop benches come first in the configuration, and the two recovery starts run side by
+       side, so the longest bench takes about two loop runs. The model's transistor run lasts 56 us from a start 0.15
+       V off in COMP. .ci/run on clean clones took 1377 s (fe50aa2) and 1049 s (cc7e268) before the model, logic and
+       flow were added.
      - .ci/run's printed wall time

@@ -372,7 +372,7 @@ high. Both are judged over their last 10 cycles, only once VOUT and COMP move by
 the halves of those cycles, and duty is the share of each cycle that SW spends above VIN/2. duty_error_pct is the
 model's duty less the transistors', in points.
 
-The loop gain comes from the model alone. A 10 mV sine is injected between VOUT and the divider's top at 4 to 40
+The loop gain comes from the model alone. A 10 mV sine is injected between VOUT and the divider's top at 4 to 100
 divisions of the switching frequency, so that every harmonic of the ripple drops out of the record. After 30 us the
 loop gain is read over whole periods as -VOUT/top at the injected frequency, and the crossover and its phase are
 interpolated between the two frequencies around it. recovery_us is the time from a 150 to 300 mA load step, made
@@ -382,9 +382,9 @@ bench measures it (scripts/loadstep.tcl).
 `make model` runs the bench at tt. `make model-loop` runs the same block runs and model without the transistor run
 (tests/model_loop.toml) and fails when the crossover at tt leaves 50 to 150 kHz or the zero is not below it. The
 planted fault fault_circuit_model enters the high-side switch in benches/stage.spice at 40% of its width. The
-converter still regulates (1.780 V in the model at tt), but the crossover falls to 25.1 kHz, below the 30.6 kHz
-zero, and make model-loop fails on it, while it passes on the unpatched project. These fault figures were taken with the
-previous network. With the present one the crossover at tt is 57 kHz and the zero 22.8 kHz (build/model_loop).
+converter still regulates, but the model's crossover at tt falls from 57 kHz to 18.1 kHz, below the 22.8 kHz zero,
+and make model-loop fails on it (run on a patched copy in /work/runs/pm/fcopy), while it passes on the unpatched
+project.
 
 .. list-table:: Model figures at 300 mA with the present network, development runs in /work/runs/pm/model56 (tt, ss_cold, ss_hot, 56 us transistor run) and /work/runs/pm/model (ff_cold, 36 us transistor run); the README gives the sign-off run
    :header-rows: 1

@@ -411,7 +411,7 @@ if {$mode eq "compare"} {
 # Inject at the divider's top at whole fractions of the switching frequency
 # Every harmonic of the switching ripple then falls on a whole number of
 # periods of the record and drops out of the tone.
-set divisors {40 32 25 20 16 12 10 8 6 5 4}
+set divisors {100 80 64 50 40 32 25 20 16 12 10 8 6 5 4}
 set frequencies {}
 set magnitudes {}
 set phases {}
