@@ -66,21 +66,9 @@ proc datasheet::read_values {path} {
     return $values
 }
 
-# Label the source of a row's figure: model, schematic or extracted
+# Label the source of a row's figure
 proc datasheet::label {bench netlist} {
-    if {$bench eq "model"} {
-        return model
-    }
-    set labels {
-        schematic schematic
-        layout extracted
-        sense_amp_extracted "sense amplifier extracted, other blocks schematic"
-        configured "bench stage"
-    }
-    if {![dict exists $labels $netlist]} {
-        error "datasheet: unknown netlist $netlist"
-    }
-    return [dict get $labels $netlist]
+    return [rows::source $bench $netlist]
 }
 
 # Quote a cell for a list-table

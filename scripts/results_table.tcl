@@ -23,13 +23,7 @@ set netlist_of [dict create]
 set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
 foreach line [lrange $lines 1 end] {
     lassign [csv::split $line] row where value unit netlist
-    # A bench with no cell of the IP (the bench stage) reads configured
-    dict set netlist_of $row [dict get {
-        schematic "transistors, schematic"
-        configured "transistors, bench stage only"
-        layout "transistors, extracted"
-        sense_amp_extracted "transistors, sense amplifier extracted, other blocks schematic"
-    } [rows::netlist $run $bench_of $row $netlist]]
+    dict set netlist_of $row [rows::source [dict get $bench_of $row] [rows::netlist $run $bench_of $row $netlist]]
 }
 
 # Add a source column to signoff's table

@@ -79,3 +79,23 @@ proc rows::extracted {run bench} {
     }
     return [dict get $extracted $key]
 }
+
+# Label what a row's figure was simulated on: the model, the logic, the flow or a netlist
+# The logic and flow benches list no cell, so signoff reads their netlist as configured.
+proc rows::source {bench netlist} {
+    switch -- $bench {
+        model {return model}
+        logic {return "RTL in Icarus"}
+        flow {return "standard cells, stock flow"}
+    }
+    set labels {
+        schematic schematic
+        layout extracted
+        sense_amp_extracted "sense amplifier extracted, other blocks schematic"
+        configured "bench stage"
+    }
+    if {![dict exists $labels $netlist]} {
+        error "rows: unknown netlist $netlist"
+    }
+    return [dict get $labels $netlist]
+}

@@ -115,7 +115,7 @@ of those cycles to the second. The bench prints the on-time of each of those cyc
 largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst gives the loop's estimate.
 
 The model bench measures each block's figures at its corner with short transistor runs, runs the real-number model
-(model/diopcm_model.sv, with the RTL inside) on them, and compares the model's duty at SW with one 36 us closed-loop
+(model/diopcm_model.sv, with the RTL inside) on them, and compares the model's duty at SW with one 56 us closed-loop
 transistor run that starts with COMP 0.15 V above the model's answer and VOUT 2.5% high. The voltage loop's phase
 margin and the load-step recovery come from the model alone. doc/voltage_loop.rst describes it.
 
