@@ -195,5 +195,8 @@ its fix.
        about 10 us at ss_hot. The loop benches come first in the configuration, and the two recovery starts run side by
        side, so the longest bench takes about two loop runs. The model's transistor run lasts 56 us from a start 0.15
        V off in COMP. .ci/run on clean clones took 1377 s (fe50aa2) and 1049 s (cc7e268) before the model, logic and
-       flow were added.
+       flow were added, and 1928 s (8aaf6d2) with them, which misses the 30 minutes. Of that, the spec check took
+       1613 s, with the longest regulation run (724 s) followed by the longest recovery run (857 s), and the three
+       planted faults 283 s, most of it the model fault's command on a clean and a patched copy. Runs that stop once
+       VOUT has settled, and the model's injection runs side by side, are the next steps.
      - .ci/run's printed wall time
