@@ -12,7 +12,7 @@ set rtl [file join $root rtl pwm_logic.sv]
 set benches [file join $root benches]
 
 # Start the model's converter away from regulation, as a wrong start would
-# COMP starts high with VOUT 3% low, so the first cycles run into the duty clamp.
+# COMP and Cz start at 1.5 V with VOUT 3% low, as the loop bench's high recovery start does.
 set model_arguments [list +params=[file join $benches logic_model_params.txt] \
     +out=[file join $folder logic_model.txt] +check_us=50 +stop_us=60 +sample_ns=10 \
     +load_ohm=6 +step_us=0 +step_load_ohm=6 +step_edge_ns=100 +inject_hz=0 +inject_v=0 +inject_us=0 \

@@ -59,18 +59,7 @@ xload_ea vin ib_ea model_bias_input
 }
 
 # Supplies as the loop bench has them
-set supplies {
-vsup sup 0 {vdd}
-rsup sup vinp 10m
-cinp vinp 0 10u
-rvin sup vin 10
-cvin vin 0 100n
-rdrv sup vdrv 0.2
-cdrv vdrv 0 1u
-vlog log 0 {vdd18}
-rlog log vdd18 1
-cvdd18 vdd18 0 10n
-}
+set supplies [loopdeck::supplies]
 
 # Start the stage's DC runs: high side, low side and both off, 0.05 to 0.5 A
 proc stage_dc_deck {} {

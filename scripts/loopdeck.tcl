@@ -19,16 +19,9 @@ proc loopdeck::core {root folder} {
     return $core
 }
 
-# Return the circuit with its reset, enable and run commands
-# output sets the output stage's initial inductor current and load.
-proc loopdeck::circuit {root core code reset enable commands {output il0=0.3}} {
-    return [string map [list @ROOT@ $root @CORE@ $core @TRIM@ [trim::ties $code] @OUTPUT@ $output \
-                            @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
-@CORE@
-.include "@ROOT@/benches/stage.spice"
-
-* Input supply with its source resistance and input capacitor
-* The controller and the drivers each take VIN through their own filter.
+# Return the input supply and logic rail with their source resistances and filters
+proc loopdeck::supplies {} {
+    return [string trim {
 vsup sup 0 {vdd}
 rsup sup vinp 10m
 cinp vinp 0 10u
@@ -39,6 +32,20 @@ cdrv vdrv 0 1u
 vlog log 0 {vdd18}
 rlog log vdd18 1
 cvdd18 vdd18 0 10n
+}]
+}
+
+# Return the circuit with its reset, enable and run commands
+# output sets the output stage's initial inductor current and load.
+proc loopdeck::circuit {root core code reset enable commands {output il0=0.3}} {
+    return [string map [list @ROOT@ $root @CORE@ $core @SUPPLIES@ [supplies] @TRIM@ [trim::ties $code] @OUTPUT@ $output \
+                            @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
+@CORE@
+.include "@ROOT@/benches/stage.spice"
+
+* Input supply with its source resistance and input capacitor
+* The controller and the drivers each take VIN through their own filter.
+@SUPPLIES@
 
 * Reference, clock and reset through their source resistance
 vref refs 0 0.808
