@@ -4,7 +4,9 @@
 module pwm_logic_checker #(
     parameter realtime SETTLE = 0.1,
     parameter realtime COINCIDENT = 0.5,
-    parameter int BLANK_CYCLES = 8
+    parameter int BLANK_CYCLES = 8,
+    parameter int CLOCK_EDGES = 64,
+    parameter realtime SLOWEST_CLOCK = 15.625
 ) (
     input logic clk,
     input logic rst_n,
@@ -24,6 +26,12 @@ module pwm_logic_checker #(
     int clamps = 0;
     int max_in_blanking = 0;
     int mid_cycle_resets = 0;
+    int held_edges = 0;
+    int first_periods = 0;
+    int held_at_limit = 0;
+    int set_at_limit = 0;
+    int slow_spells = 0;
+    int recoveries = 0;
 
     // Reference state, kept from the inputs alone
     logic    expected = 1'bx;
@@ -31,6 +39,16 @@ module pwm_logic_checker #(
     bit      armed = 1'b0;
     int      blank_edges = 0;
     realtime set_time = -1.0e9;
+    bit      period_started = 1'b0;
+    int      period_edges = 0;
+
+    // Clock watch state
+    realtime last_rise = -1.0;
+    realtime slow_since = 0.0;
+    bit      slow = 1'b0;
+    bit      resuming = 1'b0;
+    int      resume_edges = 0;
+    int      slow_clamps = 0;
 
     task automatic fail(input string check, input string detail);
         failures++;
@@ -58,6 +76,7 @@ module pwm_logic_checker #(
             end
             expected = 1'b0;
             blanking = 1'b0;
+            period_started = 1'b0;
         end
 
     // Catch a reset that is held from time zero, which gives no edge
@@ -73,19 +92,52 @@ module pwm_logic_checker #(
         if (osc_on === 1'b1)
             fork expect_after("no set on reset release", 1'b0); join_none
 
-    // Set edge
+    // Count clk edges in each oscillator period
+    always @(posedge clk)
+        if (rst_n === 1'b1 && period_started)
+            period_edges++;
+
+    // Set edge, or a held one after a period with too few clk edges
     always @(posedge osc_on)
-        if (rst_n === 1'b1 && osc_max !== 1'b1) begin
-            set_time = $realtime;
-            blanking = 1'b1;
-            blank_edges = 0;
-            expected = 1'b1;
-            set_edges++;
-            if (cmp_trip === 1'b1) begin
-                coincident_trips++;
-                fork expect_after("trip with the set edge", 1'b1); join_none
-            end else begin
-                fork expect_after("set edge", 1'b1); join_none
+        if (rst_n === 1'b1) begin
+            bit whole;
+            int edges;
+
+            whole = period_started;
+            edges = period_edges;
+            period_started = 1'b1;
+            period_edges = 0;
+            if (osc_max !== 1'b1 && !(whole && edges >= CLOCK_EDGES)) begin
+                expected = 1'b0;
+                blanking = 1'b0;
+                if (whole) begin
+                    held_edges++;
+                    if (edges == CLOCK_EDGES - 1)
+                        held_at_limit++;
+                    $display("logic: %0.3f ns: hs_on held after %0d clk edges in the period", $realtime, edges);
+                    fork expect_after("held after too few clk edges", 1'b0); join_none
+                end else begin
+                    first_periods++;
+                    fork expect_after("held until a whole period after reset", 1'b0); join_none
+                end
+            end else if (osc_max !== 1'b1) begin
+                set_time = $realtime;
+                blanking = 1'b1;
+                blank_edges = 0;
+                expected = 1'b1;
+                set_edges++;
+                if (edges == CLOCK_EDGES)
+                    set_at_limit++;
+                if (cmp_trip === 1'b1) begin
+                    coincident_trips++;
+                    fork expect_after("trip with the set edge", 1'b1); join_none
+                end else begin
+                    fork expect_after("set edge", 1'b1); join_none
+                end
+            end
+            if (resuming && osc_max !== 1'b1) begin
+                resume_edges++;
+                fork check_resume(resume_edges); join_none
             end
         end
 
@@ -135,6 +187,55 @@ module pwm_logic_checker #(
             expected = 1'b0;
     end
 
+    // Watch clk's period against the slowest one in range
+    // clk leaves its range at its last rise before a gap longer than SLOWEST_CLOCK and
+    // returns at the first rise after a shorter one. Each time it is out, osc_max may end
+    // at most one pulse, and once it is back, hs_on must set again by the set edge that
+    // ends the first whole period.
+    always @(posedge clk) begin
+        if (slow && $realtime - last_rise <= SLOWEST_CLOCK) begin
+            slow = 1'b0;
+            resuming = 1'b1;
+            resume_edges = 0;
+            $display("logic: %0.3f ns: clk back in range, %0d pulses ended by osc_max while out",
+                $realtime, slow_clamps);
+        end
+        last_rise = $realtime;
+    end
+
+    always #(STEP)
+        if (!slow && last_rise >= 0.0 && $realtime - last_rise > SLOWEST_CLOCK) begin
+            slow = 1'b1;
+            resuming = 1'b0;
+            slow_since = last_rise;
+            slow_clamps = 0;
+            slow_spells++;
+            $display("logic: %0.3f ns: clk out of range since %0.3f ns", $realtime, slow_since);
+        end
+
+    always @(negedge hs_on)
+        if (slow && osc_max === 1'b1) begin
+            slow_clamps++;
+            if (slow_clamps > 1)
+                fail("at most one maximum-duty cycle out of range", $sformatf(
+                    "osc_max ended pulse %0d since clk left its range at %0.3f ns", slow_clamps, slow_since));
+        end
+
+    task automatic check_resume(input int edges);
+        #(SETTLE);
+        if (resuming && edges == resume_edges) begin
+            if (hs_on === 1'b1) begin
+                recoveries++;
+                resuming = 1'b0;
+                $display("logic: %0.3f ns: hs_on resumed at set edge %0d after clk returned", $realtime, edges);
+            end else if (edges >= 2) begin
+                resuming = 1'b0;
+                fail("resume after one whole period", $sformatf("hs_on is %b at set edge %0d after clk returned",
+                    hs_on, edges));
+            end
+        end
+    endtask
+
     // Follow the reference between events
     // A difference that lasts longer than SETTLE is one failure, however long it lasts.
     realtime wrong_since = 0.0;
@@ -166,6 +267,7 @@ module pwm_logic_checker #(
         if (trips_after_blanking == 0) fail("trip after blanking", "never exercised");
         $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d clamps",
             set_edges, blank_ignored, trips_after_blanking, clamps);
+        $display("logic: %0d edges held after reset, %0d after too few clk edges", first_periods, held_edges);
         $display("failures = %0d", failures);
     endtask
 
@@ -180,10 +282,20 @@ module pwm_logic_checker #(
         if (clamps == 0) fail("maximum-duty clamp", "never exercised");
         if (max_in_blanking == 0) fail("osc_max during blanking", "never exercised");
         if (mid_cycle_resets == 0) fail("reset in the middle of a cycle", "never exercised");
+        if (first_periods == 0) fail("held until a whole period after reset", "never exercised");
+        if (held_edges == 0) fail("held after too few clk edges", "never exercised");
+        if (held_at_limit == 0) fail("held after one clk edge too few", "never exercised");
+        if (set_at_limit == 0) fail("set after exactly enough clk edges", "never exercised");
+        if (slow_spells == 0) fail("at most one maximum-duty cycle out of range", "never exercised");
+        if (recoveries == 0) fail("resume after one whole period", "never exercised");
         $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d with the set edge",
             set_edges, blank_ignored, trips_after_blanking, coincident_trips);
         $display("logic: %0d clamps, %0d clamps in blanking, %0d resets mid-cycle",
             clamps, max_in_blanking, mid_cycle_resets);
+        $display("logic: %0d edges held after reset, %0d after too few clk edges, %0d at one edge too few",
+            first_periods, held_edges, held_at_limit);
+        $display("logic: %0d set at exactly %0d clk edges, %0d times out of range, %0d recoveries",
+            set_at_limit, CLOCK_EDGES, slow_spells, recoveries);
         $display("failures = %0d", failures);
     endtask
 

@@ -3,27 +3,43 @@
 
 module logic_reset_tb;
 
-    localparam int STARTS = 4;
+    localparam int STARTS = 6;
+    localparam realtime CLOCK_START = 1500.3;
     localparam realtime END_TIME = 4200.0;
 
     logic clk = 1'b0;
+    logic stopped_clk = 1'b0;
+    logic unknown_clk = 1'bx;
+    wire [STARTS-1:0] clocks = {unknown_clk, stopped_clk, {4{clk}}};
     logic [STARTS-1:0] rst_n = '0;
     logic [STARTS-1:0] osc_on = '0;
     logic [STARTS-1:0] osc_max = '0;
     logic [STARTS-1:0] cmp_trip = '0;
     logic [STARTS-1:0] hs_on;
 
-    string names [STARTS] = '{"idle", "running", "unknown inputs", "late reset"};
+    string names [STARTS] = '{"idle", "running", "unknown inputs", "late reset", "clk stopped at release",
+        "clk unknown at release"};
     bit [STARTS-1:0] armed = '0;
-    int unknown [STARTS] = '{0, 0, 0, 0};
+    int unknown [STARTS] = '{0, 0, 0, 0, 0, 0};
     int unknown_outputs = 0;
     int samples = 0;
 
     always #5.0 clk = ~clk;
 
+    // Start the late clocks, one from low and one from unknown
+    initial begin
+        #(CLOCK_START);
+        unknown_clk = 1'b0;
+        forever begin
+            #5.0;
+            stopped_clk = ~stopped_clk;
+            unknown_clk = ~unknown_clk;
+        end
+    end
+
     for (genvar start = 0; start < STARTS; start++) begin : starts
         pwm_logic dut (
-            .clk(clk),
+            .clk(clocks[start]),
             .rst_n(rst_n[start]),
             .osc_on(osc_on[start]),
             .osc_max(osc_max[start]),
@@ -86,6 +102,16 @@ module logic_reset_tb;
         repeat (3) cycle(3, 600.0);
     end
 
+    // Release reset before clk runs, with the oscillator running throughout
+    for (genvar late = 4; late < STARTS; late++) begin : late_clocks
+        initial begin
+            #(7.9 * late);
+            repeat (4) cycle(late, 350.0);
+        end
+
+        initial #(301.1 + 13.0 * late) rst_n[late] = 1'b1;
+    end
+
     // Look at every output from its reset on
     task automatic sample();
         for (int start = 0; start < STARTS; start++) begin
@@ -104,7 +130,7 @@ module logic_reset_tb;
     endtask
 
     // Sample on both clk edges and on every change
-    always @(clk or hs_on or rst_n)
+    always @(clk or stopped_clk or unknown_clk or hs_on or rst_n)
         #(0.1) sample();
 
     initial begin

@@ -18,7 +18,35 @@ module pwm_logic_stimulus (
     localparam realtime TRIP_WIDTH = 45.0;
     localparam realtime NONE = -1.0e9;
 
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
+    realtime clock_period = CLOCK_PERIOD;
+
+    // Toggle clk while its period is set
+    // The period is read again after each half, so a stop lands on the level that
+    // stop_clock waited for and no edge follows it.
+    always begin
+        if (clock_period > 0.0) begin
+            #(clock_period / 2);
+            if (clock_period > 0.0)
+                clk = ~clk;
+        end else begin
+            @(clock_period);
+        end
+    end
+
+    task automatic stop_clock(input logic level);
+        if (clk !== level)
+            @(clk);
+        clock_period = 0.0;
+        if (level)
+            $display("logic: %0.3f ns: clk stopped high", $realtime);
+        else
+            $display("logic: %0.3f ns: clk stopped low", $realtime);
+    endtask
+
+    task automatic set_clock(input realtime period);
+        clock_period = period;
+        $display("logic: %0.3f ns: clk period %0.3f ns", $realtime, period);
+    endtask
 
     task automatic wait_until(input realtime when);
         if (when > $realtime)
@@ -26,9 +54,10 @@ module pwm_logic_stimulus (
     endtask
 
     // Run one oscillator cycle
-    // Times are in ns from the set edge, which falls phase ns after a clk rise. A trip or
-    // reset that starts before the set edge pushes the edge back by whole clk cycles, so
-    // the phase holds. A trip at 0 lands in the set edge's own time step, first or second.
+    // Times are in ns from the set edge, which falls phase ns after a clk rise, or phase ns
+    // after the cycle starts while clk is stopped. A trip or reset that starts before the
+    // set edge pushes the edge back by whole clk cycles, so the phase holds. A trip at 0
+    // lands in the set edge's own time step, first or second.
     task automatic cycle(
         input string   name,
         input realtime phase,
@@ -51,9 +80,13 @@ module pwm_logic_stimulus (
         if (reset_at > NONE && reset_at < earliest)
             earliest = reset_at;
         lead = (earliest < 0.0) ? $rtoi(-earliest / CLOCK_PERIOD) + 1 : 0;
-        @(posedge clk);
+        if (clock_period > 0.0)
+            @(posedge clk);
         set_time = $realtime + phase + lead * CLOCK_PERIOD;
-        $display("logic: %0.3f ns: %s, set edge %0.2f ns after clk", set_time, name, phase);
+        if (clock_period > 0.0)
+            $display("logic: %0.3f ns: %s, set edge %0.2f ns after clk", set_time, name, phase);
+        else
+            $display("logic: %0.3f ns: %s, clk stopped", set_time, name);
 
         fork
             begin
@@ -111,6 +144,7 @@ module pwm_logic_stimulus (
             cycle("reset released mid-cycle", 1.7, 600.0, TRIP_WIDTH);
             #(450.0) rst_n = 1'b1;
         join
+        cycle("first whole period after reset", 8.3, 350.0, TRIP_WIDTH);
 
         // Trip after blanking at several phases
         cycle("trip after blanking", 0.3, 350.0, TRIP_WIDTH);
@@ -147,12 +181,79 @@ module pwm_logic_stimulus (
 
         // Reset in the middle of a cycle
         cycle("reset mid-cycle", 2.9, 700.0, TRIP_WIDTH, .reset_at(300.0), .reset_width(150.0));
+        cycle("first whole period after reset", 6.7, 400.0, TRIP_WIDTH);
         cycle("reset in blanking", 7.3, 400.0, TRIP_WIDTH, .reset_at(20.0), .reset_width(30.0));
         cycle("reset across the set edge", 1.4, 400.0, TRIP_WIDTH, .reset_at(-5.0), .reset_width(60.0));
+        cycle("first whole period after reset", 3.6, 400.0, TRIP_WIDTH);
 
         // Recover with plain cycles
         cycle("trip after blanking", 5.0001, 250.0, TRIP_WIDTH);
         cycle("maximum-duty clamp", 9.99, NONE, 0.0);
+
+        // Stop clk low once the period's count is full
+        // The next cycle still sets and only osc_max ends it, because blanking never ends.
+        fork
+            cycle("clk stops low late in the cycle", 2.7, 300.0, TRIP_WIDTH);
+            #(720.0) stop_clock(1'b0);
+        join
+        cycle("first cycle without clk", 4.0, 300.0, TRIP_WIDTH);
+        cycle("held without clk", 6.0, 300.0, TRIP_WIDTH);
+        cycle("held without clk", 2.0, 0.0, 150.0);
+
+        // Restart clk late in a period, so the partial period falls short
+        fork
+            cycle("clk returns late in the period", 3.0, 300.0, TRIP_WIDTH);
+            #(610.0) set_clock(CLOCK_PERIOD);
+        join
+        cycle("first whole period with clk", 3.5, 300.0, TRIP_WIDTH);
+        cycle("resumed after one whole period", 6.2, 300.0, TRIP_WIDTH);
+
+        // Stop clk high inside blanking
+        fork
+            cycle("clk stops high in blanking", 5.3, 300.0, TRIP_WIDTH);
+            #(40.0) stop_clock(1'b1);
+        join
+        cycle("held without clk", 1.0, 300.0, TRIP_WIDTH);
+        cycle("held without clk", 7.0, NONE, 0.0);
+
+        // Restart clk early in a period, so the partial period already counts enough
+        fork
+            cycle("clk returns early in the period", 2.0, 300.0, TRIP_WIDTH);
+            #(160.0) set_clock(CLOCK_PERIOD);
+        join
+        cycle("resumed after the partial period", 4.7, 300.0, TRIP_WIDTH);
+
+        // Slow clk to 20 MHz once the period's count is full
+        // The next cycle sets, and its 400 ns of blanking masks the trip.
+        fork
+            cycle("clk slows to 20 MHz late in the cycle", 1.9, 300.0, TRIP_WIDTH);
+            #(730.0) set_clock(50.0);
+        join
+        cycle("first cycle at 20 MHz", 12.0, 300.0, TRIP_WIDTH);
+        cycle("held at 20 MHz", 31.0, 300.0, TRIP_WIDTH);
+        cycle("held at 20 MHz", 44.0, 600.0, TRIP_WIDTH);
+
+        // Return to 100 MHz in the middle of a period
+        fork
+            cycle("clk returns to 100 MHz", 20.0, 300.0, TRIP_WIDTH);
+            #(680.0) set_clock(CLOCK_PERIOD);
+        join
+        cycle("first whole period at 100 MHz", 8.8, 300.0, TRIP_WIDTH);
+        cycle("resumed after one whole period", 0.7, 300.0, TRIP_WIDTH);
+
+        // Give each period exactly 63 clk edges, then exactly 64
+        // With the set edge at the same phase in every cycle, a period holds a whole number
+        // of clk periods: 63 of 15.9 ns, or 64 of 15.6 ns, the first multiples past 990 ns.
+        set_clock(15.9);
+        cycle("first cycle at 15.9 ns", 4.0, 300.0, TRIP_WIDTH);
+        cycle("63 clk edges in the period", 4.0, 300.0, TRIP_WIDTH);
+        cycle("63 clk edges in the period", 4.0, 300.0, TRIP_WIDTH);
+        set_clock(15.6);
+        cycle("first cycle at 15.6 ns", 4.0, 300.0, TRIP_WIDTH);
+        cycle("64 clk edges in the period", 4.0, 300.0, TRIP_WIDTH);
+        cycle("64 clk edges in the period", 4.0, NONE, 0.0);
+        set_clock(CLOCK_PERIOD);
+        cycle("trip after blanking", 6.6, 250.0, TRIP_WIDTH);
 
         done = 1'b1;
     end

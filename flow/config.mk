@@ -17,6 +17,11 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# Build the clock trees without dummy loads
+# A dummy load's output drives no wire, so the SPEF leaves it unannotated and the
+# flow script would refuse it. The other two arguments are the stock ones.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # The die holds two met4 and met5 straps of the stock grid
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70

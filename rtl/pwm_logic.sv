@@ -11,6 +11,7 @@ module pwm_logic (
 );
 
     localparam int BLANK_CYCLES = 8;
+    localparam int CLOCK_EDGES = 64;
 
     logic [3:0] count;
     logic       count_enable;
@@ -37,12 +38,58 @@ module pwm_logic (
     // Reset the latch on a trip after blanking, or on the duty clamp
     always_comb clear = !rst_n || osc_max || (cmp_trip && !blank);
 
-    // Set the latch on the oscillator edge
+    // Alternate two period counters on the set edge
+    // Each counter is held clear through the period that the other counts, so a count
+    // left over from before clk stopped is gone by the next read. Both stay clear from
+    // reset until the first set edge, so the first period counted is a whole one.
+    logic                            monitor_clear;
+    logic                            run_first;
+    logic                            run_second;
+    logic [$clog2(CLOCK_EDGES):0]    first_count;
+    logic [$clog2(CLOCK_EDGES):0]    second_count;
+    logic                            first_full;
+    logic                            second_full;
+    logic                            clock_good;
+
+    always_comb monitor_clear = !rst_n;
+
+    always_ff @(posedge osc_on or posedge monitor_clear) begin
+        if (monitor_clear) begin
+            run_first <= 1'b0;
+            run_second <= 1'b0;
+        end else begin
+            run_first <= !run_first;
+            run_second <= run_first;
+        end
+    end
+
+    // Count clk edges up to the limit and hold there
+    always_ff @(posedge clk or negedge run_first) begin
+        if (!run_first)
+            first_count <= '0;
+        else if (!first_full)
+            first_count <= first_count + 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge run_second) begin
+        if (!run_second)
+            second_count <= '0;
+        else if (!second_full)
+            second_count <= second_count + 1'b1;
+    end
+
+    assign first_full = first_count[$clog2(CLOCK_EDGES)];
+    assign second_full = second_count[$clog2(CLOCK_EDGES)];
+
+    // Read the period that the set edge ends
+    assign clock_good = run_first ? first_full : second_full;
+
+    // Set the latch on the oscillator edge after a period with enough clk edges
     always_ff @(posedge osc_on or posedge clear) begin
         if (clear)
             hs_on <= 1'b0;
         else
-            hs_on <= 1'b1;
+            hs_on <= clock_good;
     end
 
 endmodule
