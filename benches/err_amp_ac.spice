@@ -1,10 +1,24 @@
-* err_amp transconductance, output resistance and clamp levels
+* err_amp transconductance, output resistance and offset
 VIN vin 0 {vdd}
 
-* Bias each amplifier from its own bias cell
-XBIAS1 vin 0 vin vin vin vin ib1 bias
-XBIAS3 vin 0 vin vin vin vin ib3 bias
-XBIAS4 vin 0 vin vin vin vin ib4 bias
+* Bias each amplifier from its own bias cell and switch replica
+XBIAS1 vin 0 vin vin vin vin ib1 rr1 bias
+XRR1 vin 0 rr1 trim0 trim1 trim2 trim3 itail1 ilim1 ron_ref
+
+* Tie trim code 8, the nominal code at tt, in place of a trim search
+* A mismatch sample must stay short, and the boost that scales with the code
+* carries no current at FB = REF. err_amp_slew trims at its corner.
+VDD18 vdd18 0 {vdd18}
+RT0 trim0 0 10k
+RT1 trim1 0 10k
+RT2 trim2 0 10k
+RT3 trim3 vdd18 10k
+
+* Load each ILIM as the limit comparator's input diode will
+.subckt ilim_load vin ib
+xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+.ends
+XLIM1 vin ilim1 ilim_load
 
 * Drive REF at 0.808 V through 1 kohm
 VREF ref_src 0 0.808
@@ -13,25 +27,13 @@ RREF ref_src ref 1k
 * Hold COMP at 1.0 V with a source that also reads its current, and supply
 * the amplifier through its own ammeter
 VSUP vin vin_ea 0
-X1 vin_ea 0 ib1 fb1 ref comp1 err_amp
+X1 vin_ea 0 ib1 itail1 fb1 ref comp1 err_amp
 VFB1 fb1_src 0 dc 0.808 ac 1
 RFB1 fb1_src fb1 1k
 VCOMP1 comp1 0 dc 1.0 ac 0
 
-* Drive FB to both ends of its range for the clamps
-X3 vin 0 ib3 fb3 ref comp_low err_amp
-VFB3 fb3_src 0 1.0
-RFB3 fb3_src fb3 1k
-X4 vin 0 ib4 fb4 ref comp_high err_amp
-VFB4 fb4_src 0 0.6
-RFB4 fb4_src fb4 1k
-
 .control
 op
-let comp_low_v = v(comp_low)
-let comp_high_v = v(comp_high)
-echo "comp_low_v = $&comp_low_v"
-echo "comp_high_v = $&comp_high_v"
 let comp_current = i(VCOMP1)
 set comp_current = "$&comp_current"
 let supply_ua = i(VSUP) * 1e6

@@ -6,10 +6,10 @@ source [file join $root scripts trim.tcl]
 source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts loadstep.tcl]
 lassign [spicerun::inputs] header netlist folder
+fconfigure stdout -buffering line
 
-set step_us 40
-set stop_us 100
-set comp_start 0.69
+set step_us [dict get $loopdeck::lengths loadstep_before]
+set stop_us [expr {$step_us + [dict get $loopdeck::lengths loadstep_after]}]
 set band 0.02
 
 # Average over whole windows of about ten cycles
@@ -17,22 +17,30 @@ set band 0.02
 # 2 mV of it in the drift.
 set window 10e-6
 
-# Trim the oscillator as production test would
-set code [trim::for_corner $folder loadstep]
+# Start from the model's settled state at 150 mA, with the trim code it chose
+set prediction [loopdeck::predict $root $folder 0 12.0]
+set code [dict get $prediction code]
+set comp_start [dict get $prediction comp]
+set cz_start [dict get $prediction cz]
+set vout_start [dict get $prediction vout]
+set fb_start [expr {$vout_start * 808.0 / 1800.0}]
 
 # Build the controller at 150 mA and power it up idle
 set core [loopdeck::core $root $folder]
-set output "il0=0.15 rl=12"
-set idle [loopdeck::idle $root $core $code $folder loop_idle $output]
+set output [format "il0=%.5f rl=12" [dict get $prediction il_start]]
+set idle [loopdeck::idle $root $core $code $folder loop_idle $output [list comp_hold $comp_start]]
 
 # Switch a second 12 ohm load in at the step
 # The switch's gate is driven from VIN through 100 ohm with 20 ns edges, and
 # at 20 mm it adds about 0.2 ohm to the load.
+puts [format "loadstep: from COMP %.4f V and VOUT %.4f V, step at %s us of %s us" $comp_start $vout_start \
+          $step_us $stop_us]
 set data [file join $folder loadstep.txt]
 set commands [join [list \
     ".include \"$idle\"" \
     ".options method=gear" \
-    ".ic v(sw)=1.8 v(out)=1.8 v(xout.cesr)=0 v(comp)=$comp_start v(xdut.xea.nz)=$comp_start" \
+    [format ".ic v(sw)=%.5f v(out)=%.5f v(xout.cesr)=0 v(comp)=%.5f v(xdut.xea.nz)=%.5f v(fb)=%.5f" \
+         $vout_start $vout_start $comp_start $cz_start $fb_start] \
     "rstep out dstep 12" \
     "xswitch dstep gstep 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20000 nf=400" \
     "+ ad=2900 as=2914.5 pd=20116 ps=20216.58" \

@@ -6,41 +6,69 @@ source [file join $root scripts cycles.tcl]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts loopdeck.tcl]
 lassign [spicerun::inputs] header netlist folder
+fconfigure stdout -buffering line
 
-# Trim the oscillator as production test would
-set code [trim::for_corner $folder loop]
+set mode [lindex $argv 0]
+if {$mode ni {regulation recovery offset}} {
+    error "loop: give regulation, recovery or offset"
+}
+set stop_us [dict get $loopdeck::lengths $mode]
+set cycles_kept 20
+set vout_gate 0.005
+set comp_gate 0.02
 
 # Choose the starting states
-# COMP starts at mid-range in the regulation run, and clearly off its working
-# level in the recovery runs. The inductor starts at 0.3 A in every run.
-set mode [lindex $argv 0]
+# The regulation and offset runs start from the model's settled state at the
+# corner, found in this run, with the inductor at the model's current for a
+# start as ON falls. The recovery runs start clearly off the working level, with
+# the inductor at 0.3 A, so that only a working amplifier brings them back. FB
+# starts on the divider's share of VOUT in every run.
+set options {}
 switch -- $mode {
-    regulation {
-        set starts {preset {comp 0.9 vout 1.8}}
-        set stop_us 75
+    regulation - offset {
+        set shift_v [expr {$mode eq "offset" ? $loopdeck::offset_v : 0.0}]
+        if {$shift_v != 0} {
+            puts [format "loop: SNSP raised by %.1f mV, a sense offset of %+.1f mV" [expr {$shift_v * 1e3}] \
+                      [expr {-$shift_v * 1e3}]]
+            dict set options offset_v $shift_v
+        }
+        set prediction [loopdeck::predict $root $folder $shift_v]
+        set code [dict get $prediction code]
+        set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
+                                     vout [dict get $prediction vout] il [dict get $prediction il_start]]]
     }
     recovery {
+        set code [trim::for_corner $folder loop]
         set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
-        set stop_us 85
-    }
-    default {
-        error "loop: give regulation or recovery"
     }
 }
-set cycles_kept 20
 
 # Inline the core with a copy of the logic's image in the run folder
 set core [loopdeck::core $root $folder]
 
 # Power the controller up idle, then start every run from that state
 # The runs go side by side, because each takes minutes.
-set idle [loopdeck::idle $root $core $code $folder loop_idle]
+set idle_options $options
+if {$mode ne "recovery"} {
+    dict set idle_options comp_hold [dict get $prediction comp]
+}
+set idle [loopdeck::idle $root $core $code $folder loop_idle il0=0.3 $idle_options]
 set runs {}
 foreach {name start} $starts {
+    set run_options $options
+    if {[dict exists $start cz]} {
+        dict set run_options cz [dict get $start cz]
+    }
+    if {[dict exists $start il]} {
+        dict set run_options output [format "il0=%.5f" [dict get $start il]]
+    }
+    set fb [format "v(fb)=%.5f" [expr {[dict get $start vout] * 808.0 / 1800.0}]]
+    puts [format "loop: start %s from COMP %.4f V and VOUT %.4f V, %s us" $name [dict get $start comp] \
+              [dict get $start vout] $stop_us]
     lappend runs [loopdeck::start $root $core $code $idle $folder loop_$name \
                       [dict get $start vout] [dict get $start comp] $stop_us \
                       {v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch} \
-                      {v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)}]
+                      {v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)} $fb $run_options]
 }
 set failures {}
 foreach run $runs {
@@ -53,17 +81,24 @@ if {[llength $failures]} {
 }
 
 foreach {name start} $starts {
-    set data [file join $folder loop_$name.txt]
+    set data [wave::read [file join $folder loop_$name.txt] {clock gate current vout comp}]
+    set xs [dict get $data x]
+
+    # Report when the drift gates were first met for good, the measure behind the run's length
+    set since [cycles::settled_from $xs [dict get $data clock] [dict get $data vout] [dict get $data comp] 0.8 \
+                   $cycles_kept $vout_gate $comp_gate]
+    if {$since > 0} {
+        puts [format "loop: start %s met the drift gates from %.1f us on, of %s us" $name [expr {$since * 1e6}] $stop_us]
+    }
 
     # Judge only a settled loop
-    set data [wave::read $data {clock gate current vout comp}]
-    set result [cycles::analyse [dict get $data x] [dict get $data clock] [dict get $data gate] \
+    set result [cycles::analyse $xs [dict get $data clock] [dict get $data gate] \
                     [dict get $data current] [dict get $data vout] [dict get $data comp] 0.8 $cycles_kept]
     set vout_drift [dict get $result vout_drift]
     set comp_drift [dict get $result comp_drift]
     puts [format "loop: start %s, VOUT drift %.2f mV and COMP drift %.2f mV over the last %d cycles" \
               $name [expr {$vout_drift * 1e3}] [expr {$comp_drift * 1e3}] $cycles_kept]
-    if {abs($vout_drift) > 0.005 || abs($comp_drift) > 0.02} {
+    if {abs($vout_drift) > $vout_gate || abs($comp_drift) > $comp_gate} {
         puts stderr "loop: start $name has not settled after $stop_us us"
         exit 1
     }

@@ -15,6 +15,10 @@ xpa out a vp vp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4
 xpb out b vp vp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna out a mid vn sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb mid b vn vn sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Wiring of the stacked node, estimated
+* Without it the node holds only two small junctions, and the model bench's
+* transistor run at ff_cold stopped with a timestep error at the enable gate's mid.
+cmid mid vn 5f
 .ends
 
 * Tapered driver, fanout of about 6 a stage

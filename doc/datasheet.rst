@@ -18,7 +18,7 @@ Block diagram
                                                 ^                   ^ COMP            v
      REF, TRIM0..3 --> osc --VRAMP--------------+                   |       pwm_logic  <-- CLK, RST_N
                         |  ON, MAX -------------------------------- | ------>  |
-                        |                                     err_amp <-- FB, REF  | HS_ON
+     TRIM0..3 --> ron_ref --ITAIL-------------------------->  err_amp <-- FB, REF  | HS_ON
      bias --> 5 uA to every block                                                  v
                                                                          level shifter, drivers, switches,
     SNSP, SNSN <------------------------ sense rows (1:1000) <------------ L, C, load (your power stage)
@@ -52,10 +52,11 @@ Ports
      - Feedback divider tap, 0.808 V in regulation
    * - TRIM0 to TRIM3
      - input
-     - Oscillator trim code, static logic levels (fuses), TRIM3 the most significant bit
+     - Oscillator trim code, static logic levels (fuses), TRIM3 the most significant bit. The same code scales the
+       error amplifier's tail current
    * - CLK, RST_N
      - input
-     - 100 MHz clock for blanking, and active-low reset of the logic
+     - 100 MHz clock for blanking (at least 64 times the oscillator frequency), and active-low reset of the logic
    * - HS_ON
      - output
      - Switch command to the level shifter, high while the high-side switch is to conduct
@@ -88,10 +89,15 @@ Blocks
    * - pwm_comp
      - Native NMOS input pair with a mirror second stage and a thick-oxide inverter on VDD18
    * - err_amp
-     - PMOS-input OTA with a 400 um2 pair in its own n-well and no degeneration, cascoded 2:1 mirrors after the
-       pair, Rz 259 kohm, Cz 27 pF and Cp 0.2 pF, with clamps on COMP (doc/voltage_loop.rst)
+     - PMOS-input OTA with a weak-inversion pair on ITAIL in its own n-well, cascoded 2:1 mirrors after the pair, a
+       boost into COMP beyond a 45 mV dead zone, Rz 259 kohm, Cz 27 pF and Cp 0.2 pF, and clamps on COMP whose upper
+       follower is switched in only near its level (doc/voltage_loop.rst)
+   * - ron_ref
+     - A string of 32 of the high-side switch's fingers carrying a PTAT-over-R current, and a converter that turns
+       its drop into ITAIL (scaled by the trim code) and ILIM, so that the error amplifier's Gm follows the switch
    * - pwm_logic
-     - Latch set by the rising edge of ON, reset by the comparator after 8 clock cycles of blanking, or by MAX
+     - Latch set by the rising edge of ON, reset by the comparator after 8 clock cycles of blanking, or by MAX. Holds
+       HS_ON low while fewer than 64 clock edges fall in an oscillator period
 
 Operation
 ---------
@@ -105,17 +111,31 @@ active, which lasts 8 clock cycles (80 ns) from ON's rising edge. MAX, at the ra
 in any case, so the duty cycle never exceeds 1 - UL/UH (91.5%) less the discharge and comparator delays.
 
 The error amplifier compares FB with REF and sets COMP, and so the peak inductor current. Its type-II network is
-inside the IP. The real-number model puts the loop's crossover at 28 kHz at ss_hot with VIN = 3.0 V, 57 kHz at tt
-and 75 kHz at ff_cold with VIN = 5.5 V, for the bench stage below, with at least 58 degrees of phase margin
-(doc/voltage_loop.rst).
+inside the IP. Its tail current comes from ron_ref, a replica of the high-side switch, so its gain follows the
+switch's on-resistance, and the real-number model puts the loop's crossover between 54 and 85 kHz at every corner for
+the bench stage below, with at least 54 degrees of phase margin (doc/voltage_loop.rst). Beyond about 45 mV of error
+at FB a boost gives COMP its large-signal current.
 
 The oscillator's frequency is set by REF, one res_high_po resistor and one MIM capacitor, and it must be trimmed. Your
 production test chooses the code nearest 1.0 MHz at 27 C and VIN = 5.0 V and blows the fuses. The 16 codes set the
-charging current from 0.70 to 1.35 of nominal, and code 8 is nominal. The benches trim the same way before every run at
-a corner, and the results below give the frequency that remains at the corner's own temperature and supply.
+charging current from 16 to 31 units against the reference diode's 24 (0.667 to 1.292 of nominal), and code 8 is
+nominal. The same code scales the error amplifier's tail current,
+because it measures the resistor and capacitor spread that the loop gain would otherwise keep. The benches trim the
+same way before every run at a corner, and the results below give the frequency that remains at the corner's own
+temperature and supply.
 
-Hold RST_N low until VIN and VDD18 are up. The bias and the oscillator start by themselves from a VIN ramp and from
-C1 left charged, and the results below give the time to the first ON pulse in both cases.
+Power-up
+~~~~~~~~
+
+Bring up VIN and VDD18 with RST_N low, and start CLK before RST_N rises. The bias, the oscillator and ron_ref start
+by themselves from a VIN ramp (within 20 us of the start of a 10 us ramp) and the oscillator from C1 left charged,
+and the results below give the time to the first ON pulse in both cases. The logic holds HS_ON low after reset until
+it has counted a whole oscillator period with CLK running, so switching starts at the end of the first whole period.
+
+CLK must be at least 64 times the oscillator frequency, about 70 MHz at the shortest trimmed period of 0.91 us, and
+100 MHz gives about 91 edges in that period. If CLK stops, or falls below that, the logic holds HS_ON low from the
+next ON edge, after at most one cycle that MAX ends, and it resumes after one whole period once CLK is back. Your
+stage then sits with its low-side switch on, as with HS_ON held low in any other way.
 
 Power stage
 ~~~~~~~~~~~
@@ -124,9 +144,11 @@ The integrated power stage and its bootstrap driver are not part of this release
 benches/stage.spice, which you can replace with your own. It holds a cross-coupled level shifter from VDD18 to VIN,
 break-before-make drivers with 10 to 25 ns of dead time, a pfet_g5v0d10v5 high-side switch of 120 mm (under 40 mV
 at 0.45 A and VIN = 3.0 V), an nfet_g5v0d10v5 low-side switch of 40 mm, two 1:1000 sense slices, 4.7 uH with 1.48 ohm,
-2.2 uF with 10 mohm, a 6 ohm load and a 992 kohm and 808 kohm divider. Your stage must give the same sense row ratio
-and a high-side on-resistance of 20 to 89 mohm, because the current loop's gain is 25 times that resistance and the
-voltage loop is compensated for that range.
+2.2 uF with 10 mohm, a 6 ohm load and a 992 kohm and 808 kohm divider. Your stage must give the same sense row ratio,
+and its high-side switch must be made of the replica's finger (pfet_g5v0d10v5, W = 60 um, L = 0.5 um, 2000 fingers)
+and driven from 0 V to VIN, because the current loop's gain is 25 times that switch's on-resistance and the error
+amplifier's gain follows the replica, not your switch. The runs cover a high-side on-resistance of 31.8 mohm (ff_cold,
+VIN = 5.5 V) to 80.8 mohm (ss_hot, VIN = 3.0 V), and no other range is claimed.
 
 Waveforms
 ---------

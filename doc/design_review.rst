@@ -200,3 +200,91 @@ its fix.
        planted faults 283 s, most of it the model fault's command on a clean and a patched copy. Runs that stop once
        VOUT has settled, and the model's injection runs side by side, are the next steps.
      - .ci/run's printed wall time
+
+Review of the built specification
+---------------------------------
+
+With every binding row met at the four corners, the sense amplifier drawn and the model, logic, flow and datasheet in
+place, the design was read again as netlists, documents and figures, and each finding was checked by a run. A second
+reading of the resulting plan change (P1 to P5) worked its cases by hand and with single-device operating points. P3
+and P4 belong to the current limit and the hiccup, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - The upper COMP clamp, a PMOS follower in subthreshold at 125 C, drew 18 nA at 1.40 V, 227 nA at 1.55 V and
+       501 nA at 1.60 V at ss_hot with FB at REF, while COMP sits at 1.39 V there. A part at the sense offset limit
+       needs COMP near 1.49 V, where the clamp's current costs tens of millivolts at FB.
+     - The follower drains through a switch that a small comparator closes only above about 1.62 V, so below that
+       the clamp draws nothing. The followers are wider to absorb the boost.
+     - comp_leak (at most 20 nA with COMP at 1.6 V and FB at REF, every corner), regulation_sense_offset (ss_hot with
+       SNSP 4 mV high), comp_clamp_low, comp_clamp_high
+   * - G2
+     - serious
+     - The voltage loop crossed over at 27.7 kHz at ss_hot and 75 kHz at ff_cold (model), because Ri = 25 Ron moves
+       2.54 times while Gm Rz stayed near 2.2. Load-step recovery took 27.2 us at ss_hot and COMP moved at 0.020 V/us.
+     - A new leaf, ron_ref, carries a PTAT-over-R current through 32 of the switch's own fingers and converts the
+       drop into ITAIL, the tail of a weak-inversion pair, so Gm follows Ron. The law still left one resistor's
+       spread, so ITAIL's output mirror also takes the oscillator's trim code, which production test sets to
+       RREF C1. COMP's large-signal current comes from a boost beyond a 45 mV dead zone, scaled from ITAIL.
+     - voltage_loop_crossover and load_step_undershoot (model, every corner), voltage_loop_margin,
+       load_step_recovery, comp_slew_rate, itail_mismatch, replica_loop_margin, make model-loop at every corner
+   * - G3
+     - serious
+     - Released from reset with VOUT at 0 V, COMP runs to its upper clamp and asks for up to 2.0 A of peak current.
+     - A soft-start and a cycle-by-cycle current limit, which are not built in this release. ron_ref already gives
+       ILIM for the limit.
+     - none yet
+   * - G4
+     - serious
+     - With CLK stopped, blanking never ended and only MAX ended each cycle, about 86% duty. At 10 MHz blanking
+       outlasted the shortest on-time.
+     - The logic counts CLK edges in each oscillator period and holds HS_ON low from the next ON edge while it counts
+       fewer than 64, until a whole period with 64 has passed.
+     - logic_bench (CLK stopped low, stopped high, at 20 MHz, at 63 and 64 edges a period, and back at 100 MHz),
+       logic_reset
+   * - G5
+     - moderate
+     - The datasheet claimed compensation for 20 to 89 mohm of on-resistance, while the runs covered 31.7 to
+       80.5 mohm.
+     - The datasheet states the range that the runs cover and requires the user's switch to be made of the
+       replica's finger.
+     - doc/datasheet.rst against the stage bench's figures
+   * - G6
+     - moderate
+     - Documents disagreed with the netlists or named development folders (trim range, sampling Q, crossings table,
+       the README's heading).
+     - Corrected, every figure names its command and commit, and the crossings were rerun.
+     - doc/datasheet.rst, doc/voltage_loop.rst, doc/corners_table.rst
+   * - G7
+     - moderate
+     - .ci/run took 2261 s on a clean clone, about 1010 us of it whole-circuit transistor time.
+     - The regulation runs start from the model's settled state, the idle holds FB and COMP, and every length comes
+       from the settling that the runs showed with the faster loop.
+     - .ci/run's printed wall time
+   * - P1
+     - serious
+     - A single replica finger drops only 1.3 to 3.2 mV at 20 uA, so a converter offset near 1 mV sets ITAIL.
+     - A string of 32 fingers at about 30 uA (50 to 139 mV), a converter of 4000 um2 followers and pair, and a
+       strong-inversion copy of the core current for the string.
+     - itail_mismatch (30 samples at tt within 5%)
+   * - P2
+     - serious
+     - ITAIL = V/R keeps a factor 1/R, and a strong-inversion pair adds its own temperature law.
+     - PTAT-over-R reference and a weak-inversion pair, as planned. The remaining 1/R is cancelled by the trim code
+       (see G2).
+     - voltage_loop_crossover, voltage_loop_margin, comp_slew_rate
+   * - P5
+     - serious
+     - The RTL has no time base but CLK and the oscillator, so a blanking bound of its own cannot be built, and a slow
+       CLK is as bad as none.
+     - The CLK count of G4, with 64 f_osc as the lowest CLK, which the datasheet gives.
+     - logic_bench

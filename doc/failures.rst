@@ -311,3 +311,128 @@ with the stage as it was before baf05ab, both with gear and with trapezoidal int
 not be reproduced and its cause is taken from the regulation runs. The load-step bench (benches/loadstep.tcl) uses the
 stage unchanged apart from its load, which is now the parameter rl (6 ohm by default). The loop bench's waveform at tt
 with that change is identical to the one before it.
+
+Switch replica: string fingers read 17% high
+--------------------------------------------
+
+The first replica string gave each finger the symbol's contact resistance (nrd and nrs of 0.29/W), which the
+stage's switch does not carry, and a finger read 98 ohm at tt against about 83.7 ohm for the switch's own finger. The
+string's fingers now carry nrd = nrs = 0, as the stage does.
+
+Switch replica: string current rose with VIN, and ITAIL high at ff_cold
+-----------------------------------------------------------------------
+
+Without cascodes the string sink's current rose 13 to 26% from 3.0 to 5.5 V, and cascodes on NB now hold the sink
+drains. At ff_cold the converter's pass PMOS, with its body on VIN, leaked 0.64 uA from its drain into the output
+diode and raised ITAIL by 37%. It now sits in its own well on X, so its leakage passes through R2 and is regulated
+out. The start-up device that holds the core's pull-up low (MS4, W 16 L 4) could not hold it at the core's gate
+voltage and injected current at tt and ff_cold; it is now W 50 L 1. An nfet_g5v0d10v5 of L = 40 stopped ngspice,
+because the kit has no bin above L = 20, so long devices are stacks.
+
+Voltage loop: the replica law left one resistor
+-----------------------------------------------
+
+The first replica made ITAIL = V_string / R2 from a string current of n UT ln 8 / R1, so Gm Rz / Ri still went as
+Rz / (R1 R2), one resistor's spread. With the moderate inversion of the core and the pair at the slow corners, the
+model's crossover was 34.4 kHz at ss_cold, 35.9 at ss_hot, 58.4 at tt and 79.3 at ff_cold, against 50 kHz at least.
+No resistor, current or PTAT voltage available on the chip removes that factor, because any ratio of them keeps a
+resistance in the denominator. The oscillator's trim code does, because production test sets it to RREF C1 at 27 C.
+ITAIL's output mirror now takes the same four fuses (16 + code units against the diode), so Gm Rz / Ri keeps C1's
+spread and the resistor's drift from 27 C, both of which move the crossover the way the slow corners need.
+
+Switch replica: ITAIL mismatch
+------------------------------
+
+The first replica's ITAIL spread with a sigma of 2.35% over 30 samples at tt, and one sample was 5.75% off. The
+string current was copied from the core's weak-inversion diode (1.5% sigma), and the converter's offset sigma was
+0.72 mV on a 40 mV string drop. The string sink now copies the core through a PMOS mirror into a strong-inversion NMOS
+diode, the string carries twice the current (72 mV at tt) with R2 doubled, and the converter's followers and pair are
+4000 um2 each with four times the follower sink area. The sigma is 1.49% and every sample lies within 3.6%. The
+converter's offset sigma is 0.51 mV, above the 0.4 mV aimed at.
+
+Switch replica: converter loop at 6.5 degrees
+---------------------------------------------
+
+Followers and pair of 8000 um2 each brought the converter's offset sigma to 0.44 mV, but their gate capacitance put
+poles at X and at the pair's inputs near the converter's crossover, and the new loop bench (ron_ref_loop) read 6.5
+degrees at ff_cold and 19 at tt. The devices are now 4000 um2 and the compensation capacitor 10 pF instead of 5 pF,
+which gives 66 to 75 degrees at every corner.
+
+Switch replica: ITAIL did not start at ss_cold
+----------------------------------------------
+
+With the larger compensation capacitor the start-up bench at ss_cold showed the converter's output slewing from VIN
+at 0.03 V/us, because the only error that turns the pass device on at power-up is the string's own drop (50 mV), and
+ITAIL had not reached its value after 40 us. A start-up branch now pulls the output down through a 2.5 uA limit until
+the output diode conducts, and ITAIL is within 5% of its final value 10.9 to 19.2 us into the 10 us VIN ramp.
+
+Error amplifier: a boost that grew towards ff_cold
+--------------------------------------------------
+
+The first boost took its dead zone from a width ratio in a weak-inversion pair, n UT ln(ratio), which is
+proportional to temperature, and a current threshold. At code 8 it gave 5.7 uA at ff_cold against 2.9 uA at ss_hot
+with FB 0.1 V off REF, the wrong way round for the loop's gain margin. Each boost pair now compares FB with a tap of the
+clamp string 58 mV from REF (13/14 and 15/14 of REF), so the boost starts 40 to 47 mV from REF at every corner and
+grows with ITAIL.
+
+Error amplifier: lopsided dead zones
+------------------------------------
+
+The native pair that buffers the clamp string (MQ2, MQ3) at L = 1 um left the string's REF tap 16 mV above REF through
+drain-induced barrier lowering, and the two dead zones came out at about 44 and 76 mV. At L = 2 um and W = 20 um the
+tap is within 3 mV of REF.
+
+Error amplifier: clamps too small for the boost
+-----------------------------------------------
+
+With the boost in place, the W = 40 um clamp followers let COMP reach 1.889 V with FB at 0.6 V and 0.192 V with FB at
+1.0 V at ss_hot, outside both clamp rows. Both followers are now W = 160 um, which gives 1.75 and 0.27 V. The lower
+follower then already conducts near 0.4 V, so the falling slew rate is the slower one at every corner. The upper
+follower drains through a switch that a small comparator closes only above about 1.62 V, so below that it draws
+nothing, and the current drawn from COMP held at 1.6 V with FB at REF is within 6 nA at every corner against 501 nA
+before.
+
+Closed-loop runs: COMP kicked at every start
+--------------------------------------------
+
+The idle run left the error amplifier in the idle output's state, so COMP jumped 0.2 to 0.5 V in the first microsecond
+of every closed-loop run and VOUT dipped 45 mV. The slow tail then needed over 40 us at ss_hot even from a COMP preset
+9 mV off its answer, and 4 us into the idle the amplifier still sank 2.7 uA. The idle now holds FB at REF through
+1 kohm and COMP at its start through 10 kohm for 6 us.
+
+Closed-loop runs: the inductor fell before the first pulse
+----------------------------------------------------------
+
+Runs began at a random point of the oscillator period, so the inductor fell by up to 0.2 A before the first ON. The
+idle now stops at a fall of ON. With the logic's hold after reset, the first ON edge of a run is held and the switch
+first turns on a whole period later, and the error amplifier's boost turned the resulting sag of 0.3 to 0.4 V at tt
+into an overshoot to 1.95 to 1.98 V that had not settled after 30 us. The inductor first started at the load current
+plus half its fall over that gap, so that its mean over the gap carried the load, but at ss_cold the first pulse then
+began near 0.07 A, the maximum duty at VIN = 3.0 V needed several cycles to restore the current, and VOUT sagged
+80 mV. It now starts at the load current plus three quarters of the fall. The recovery runs also began with FB
+from the idle state (near 0.3 V), so the amplifier was saturated at their start, and they now preset FB to the
+divider's share of VOUT.
+
+Closed-loop runs: progress without reference values
+---------------------------------------------------
+
+signoff's .spiceinit sets norefvalue, which a deck cannot unset, so ngspice printed no simulated time while a run was
+going. Each transient of 20 us or more now stops at every tenth of its length, prints the time and resumes. A
+breakpoint that was not deleted stopped every later step, and the first attempt lost three quarters of the record.
+
+Bench stage: timestep error at a gate's stacked node
+----------------------------------------------------
+
+The model bench's transistor run at ff_cold stopped with "timestep too small" at the internal node between the two
+series NMOS devices of the stage's high-side enable gate (xstage.xen_hs.mid), 1.07 us into the run, at the first
+turn-on after the logic's hold. That node held only two small junctions. Every NAND of the bench stage now carries
+5 fF of estimated wiring on that node, as the level shifter's nodes do since the load-step stop.
+
+Closed-loop runs: ITAIL arrived during the run
+----------------------------------------------
+
+With a 6 us idle, ron_ref's converter at ss_cold had not started when the regulation run began, and its ITAIL arrived
+4.5 us into the run. The tails of the amplifier's pairs then rose by about 1 V, their gate capacitance lifted FB from
+0.76 to 1.15 V through the divider's 445 kohm, the falling boost pulled COMP to 0.13 V, and the run had not settled
+after 35 us. The converter's start-up branch now pulls 10 uA instead of 2.5 uA, which brings ITAIL up within about
+7 us of a VIN step at ss_cold, and the idle lasts 10 us.

@@ -4,20 +4,136 @@ Voltage loop
 The voltage loop compares FB with REF (0.808 V) in the error amplifier and sets COMP, the peak current that the current
 loop asks for. FB comes from a 992 kohm and 808 kohm divider (445 kohm seen from FB), so VOUT = 1.8 V at balance. The
 error amplifier is a transconductor whose output current flows into a type-II network on COMP: Rz in series with Cz to
-GND, and Cp from COMP to GND. A clamp holds COMP between about 0.3 and 1.7 V, inside the 0.2 to 1.8 V that the PWM
+GND, and Cp from COMP to GND. Clamps hold COMP between about 0.3 and 1.75 V, inside the 0.2 to 1.8 V that the PWM
 comparator accepts.
+
+The current loop's transresistance Ri is 25 times the high-side switch's on-resistance, and that resistance moves 2.5
+times across the corners (31.8 mohm at ff_cold with VIN = 5.5 V, 80.8 mohm at ss_hot with VIN = 3.0 V), because the
+switch's gate drive is VIN. The amplifier's Gm therefore follows a replica of the switch, so that the crossover stays
+between about 50 and 85 kHz at every corner.
+
+Switch replica
+--------------
+
+ron_ref is a string of 32 of the switch's own fingers (pfet_g5v0d10v5, W = 60 um, L = 0.5 um) in series, gates on GND
+and bodies on VIN, so each finger sees the switch's gate drive and temperature. A weak-inversion constant-gm core
+(eight units against one, R1 of res_high_po_1p41) makes a PTAT-over-R current, and a strong-inversion copy of it,
+eight times larger, runs through the string, about 30 uA at tt. A converter of NMOS followers and an NMOS pair forces
+the string's drop onto R2 (two res_high_po_1p41 units) through a PMOS pass device in its own well, and the current in
+R2 is copied out as ITAIL and ILIM. ITAIL's copy takes the oscillator's four trim bits (16 + code units against 14 in
+the diode), ILIM's does not. A start-up branch pulls the converter's output down until the output diode conducts,
+because at power-up the only error that turns the pass device on is the string's own drop.
+
+.. list-table:: ron_ref ports
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - VIN, GND
+     - Supply, 3.0 to 5.5 V
+   * - IB
+     - Bias input, sinks 5 uA into the bias block (IB_RR)
+   * - TRIM0 to TRIM3
+     - The oscillator's fuses, which also scale ITAIL
+   * - ITAIL
+     - Sinks the error amplifier's tail current from its PMOS diode
+   * - ILIM
+     - Sinks the same converter current, untrimmed, for the current limit that a later release adds
+
+With the pair of the error amplifier in weak inversion, each side carrying ITAIL/2 and the output copied 2:1,
+
+.. math::
+
+   G_m = \frac{I_{TAIL}}{4 n_p U_T}, \qquad
+   I_{TAIL} = \frac{16 + t}{14} \cdot \frac{32 R_f \cdot k \, n_n U_T \ln 8 / R_1}{R_2}
+
+where Rf is one finger's resistance, k the copy ratio into the string and t the trim code, so
+
+.. math::
+
+   \frac{G_m R_z}{R_i} \propto \frac{R_f}{R_{on}} \cdot \frac{n_n}{n_p} \cdot (16 + t) \frac{R_z}{R_1 R_2}
+
+Ron is 1/2000 of Rf (2000 fingers), and UT cancels. The resistors leave one factor 1/R, which no ratio of the chip's
+resistors, currents and PTAT voltages removes. Production test sets t so that (16 + t) is proportional to RREF C1 at
+27 C, which cancels the resistor's process spread, so the law keeps C1's spread, the resistor's drift from 27 C, the
+string's tracking of a single finger and the ratio of the slope factors. C1 is high at the slow corners, where the
+loop is slowest, so the residual leans the right way.
+
+.. list-table:: Replica and loop gain at each corner, ``signoff sim signoff/diopcm.toml ron_ref`` and ``signoff sim tests/model_loop.toml model_loop`` at the commit that added the trim to ron_ref
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - String drop (mV)
+     - ITAIL (uA)
+     - Gm (uS)
+     - Rz (kohm)
+     - Ri (V/A)
+     - Gm Rz / Ri, against tt
+   * - tt, 5.0 V
+     - 7
+     - 71.8
+     - 2.09
+     - 12.34
+     - 243.0
+     - 1.048
+     - 1.00
+   * - ss_cold, 3.0 V
+     - 13
+     - 49.8
+     - 1.63
+     - 10.67
+     - 249.5
+     - 1.317
+     - 0.71
+   * - ss_hot, 3.0 V
+     - 13
+     - 138.6
+     - 4.24
+     - 16.73
+     - 275.3
+     - 2.020
+     - 0.80
+   * - ff_cold, 5.5 V
+     - 2
+     - 57.2
+     - 1.61
+     - 12.95
+     - 211.5
+     - 0.794
+     - 1.21
+
+Gm, Rz and Ri are the model bench's own figures at the trimmed code. Gm Rz / Ri spans 0.71 to 1.21 of its value at tt,
+against 0.49 to 1.38 with the previous amplifier, whose tail came from the constant-gm bias. The core and the pair
+drift from weak towards moderate inversion at the slow corners, which costs about a quarter at ss_cold. Over 30
+mismatch samples at tt (ron_ref_mismatch, code 8) ITAIL stays within -3.5 to +2.7% of its mismatch-free value (sigma
+1.48%). The converter's offset sigma is 0.51 mV on a 72 mV drop, and the string current's own spread (sigma 1.2%) is
+the larger part. The converter's loop has 66 to 75 degrees of phase margin (ron_ref_loop), and ITAIL is within 5% of
+its final value 11 to 19 us into a 10 us VIN ramp (startup).
+
+The loop gain follows the replica, not your switch, so your high-side switch must be built from the replica's finger
+and driven from 0 V to VIN, as the datasheet requires.
 
 Error amplifier
 ---------------
 
-The input pair is two PMOS devices of W = 20 um and L = 20 um in their own n-well, biased at 5 uA each from a 10 uA
-tail. Their area keeps the offset sigma near 1.2 mV, and their high overdrive (gm/I near 3.4 at tt) gives the pair a
-wide linear input range. Each drain feeds an NMOS diode of two stacked units, and the transconductance is halved after
-the pair by mirrors that copy the diode current 2:1. The REF side sinks from COMP directly, the FB side through a 1:1
-PMOS mirror, so COMP rises when FB falls. Every mirror is a stacked pair with an effective length of 40 um, and every
-mirror drain is held at the same voltage by a cascode, so neither random nor systematic mirror errors add much to the
-pair's own offset. The PMOS cascodes sit in their own n-wells with the bulk on their source, so their drain leakage
-stays inside the branch at 125 C.
+The input pair is two PMOS devices of W = 200 um and L = 1 um in their own n-well, biased from ITAIL through a PMOS
+diode and copied 1:1 into the tail, so they stay in weak inversion at every corner. Each drain feeds an NMOS diode of
+two stacked units, and the transconductance is halved after the pair by mirrors that copy the diode current 2:1. The
+REF side sinks from COMP directly, the FB side through a 1:1 PMOS mirror, so COMP rises when FB falls. Every mirror is a
+stacked pair with an effective length of 40 um, and every mirror drain is held at the same voltage by a cascode.
+
+A weak-inversion pair saturates at about 2 n UT of input, so its largest output current is about ITAIL/2. Two boost
+pairs, each on a tail of twice ITAIL, give COMP its large-signal current. One compares FB with a tap of the clamp
+string at 13/14 of REF, the other with a tap at 15/14 of REF, and each sinks a threshold of 0.8 ITAIL before its excess
+is mirrored into or out of COMP. The boost starts 40 to 47 mV from REF at every corner, so the small-signal loop and
+the output ripple never reach it, and it grows with ITAIL, so it is largest at ss_hot, where the loop is slowest.
+
+The lower clamp is an NMOS follower from VIN whose gate sits at a string tap. The upper clamp is a PMOS follower from
+COMP to GND that drains through a switch, and a small comparator against 2 REF closes the switch above about 1.62 V.
+Below that the follower draws nothing, so COMP held at 1.6 V with FB at REF draws within 7 nA at every corner, against
+501 nA at ss_hot for the plain follower. Both followers are W = 160 um, so they hold COMP inside the clamp rows
+against the boost.
 
 .. list-table:: err_amp ports
    :header-rows: 1
@@ -28,51 +144,49 @@ stays inside the branch at 125 C.
      - Supply, 3.0 to 5.5 V
    * - IB
      - Bias input, sinks 5 uA into the bias block
+   * - ITAIL
+     - Tail current input, sunk by ron_ref from the amplifier's PMOS diode
    * - FB, REF
      - Feedback and reference inputs, 0.808 V in regulation
    * - COMP
      - Output into the type-II network and the PWM comparator
 
-No resistor degenerates the pair. An error in a mirror current is referred to the input through the full gm of the pair,
-not through a resistor.
-
-.. list-table:: Error amplifier, from development runs of err_amp_ac at each corner and over 30 samples (the README gives the sign-off run)
+.. list-table:: Error amplifier, ``signoff sim signoff/diopcm.toml err_amp_ac err_amp_slew`` at each corner (err_amp_ac at code 8, err_amp_slew at the corner's trimmed code), at the commit that added the trim to ron_ref
    :header-rows: 1
 
    * - Corner
-     - Gm (uS)
-     - Output resistance (Mohm)
+     - Gm at code 8 (uS)
      - Supply (uA)
      - COMP clamp, low and high (V)
-     - Offset over 30 samples (mV)
+     - Current from COMP at 1.6 V (nA)
+     - COMP slew, rising and falling (V/us)
    * - tt
-     - 8.82
-     - 732
-     - 38.3
-     - 0.319, 1.726
-     - -2.06 to 4.11
+     - 13.14
+     - 42.2
+     - 0.294, 1.733
+     - -1.9
+     - 2.15, 0.80
    * - ss_cold
-     - 7.43
-     - 1180
-     - 20.9
-     - 0.293, 1.704
-     - -2.60 to 3.39
+     - 9.16
+     - 23.9
+     - 0.287, 1.729
+     - -0.01
+     - 0.56, 0.41
    * - ss_hot
-     - 7.10
-     - 716
-     - 35.3
-     - 0.323, 1.672
-     - -2.68 to 3.34
+     - 14.24
+     - 49.4
+     - 0.260, 1.764
+     - 1.05
+     - 7.75, 1.79
    * - ff_cold
-     - 10.66
-     - 641
-     - 40.6
-     - 0.317, 1.745
-     - -0.33 to 6.04
+     - 16.82
+     - 43.9
+     - 0.306, 1.719
+     - -6.9
+     - 1.78, 0.54
 
-The offset row (err_amp_offset, every one of 30 samples within 8 mV) is judged at tt, where the samples give a sigma of
-1.35 mV. The other corners are shown for information. Their 30-sample runs were made before Cz was reduced, which does
-not enter any of these figures. At ff_cold about 2.5 mV of the offset is systematic.
+Over 30 mismatch samples at tt the offset lies within -2.96 and +2.61 mV (err_amp_offset, within 8 mV). A negative
+current from COMP is the amplifier's own output current with FB at REF.
 
 Compensation
 ------------
@@ -83,10 +197,7 @@ Above the load pole the loop gain falls as 1/f, and the crossover is close to
 
    f_c = \frac{0.449 \, G_m R_z}{2 \pi R_i C_{out}}
 
-where 0.449 is the divider ratio and Ri is the current loop's transresistance, 25 times the on-resistance of the
-high-side switch. Ri is highest at ss_hot with VIN = 3.0 V and lowest at ff_cold with VIN = 5.5 V. Gm and Rz both
-follow the corner, and their product moves much less than either, because the tail current comes from the constant-gm
-bias, whose reference is the same resistor type as Rz. Gm Rz is 2.14 at ss_hot, 2.28 at tt and 2.37 at ff_cold.
+where 0.449 is the divider ratio. The network is unchanged from the previous amplifier.
 
 .. list-table:: Network values (nominal, and at the corners from the kit's models)
    :header-rows: 1
@@ -107,215 +218,75 @@ bias, whose reference is the same resistor type as Rz. Gm Rz is 2.14 at ss_hot, 
      - 30.2 pF
      - 24.0 pF
    * - Cp
-     - one cap_mim_m3_1, 10 by 10 um, plus about 0.3 pF of clamp and cascode drains
-     - 0.5 pF
-     - 0.56 pF
-     - 0.44 pF
+     - one cap_mim_m3_1, 10 by 10 um, plus the drains of the clamps and the boost
+     - 0.75 pF
+     - 0.81 pF
+     - 0.71 pF
 
-Ri varies by 2.5 times across the corners, so the crossover does too, and the network is set at ff_cold, where the
-margin is least. There the ramp (0.83 V/us) is large against the sensed up-slope (about 0.6 V/us), and the sampled
-current loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz. The previous network (Rz of 387
-kohm, Cz of 13.5 pF) crossed over at about 120 kHz there with 32 degrees of margin, and the regulation run at ff_cold
-rang at about 125 kHz with a damping ratio near 0.3. Rz is now two thirds of that and Cz twice, which lowers the
-crossover at ff_cold to about 88 kHz and its zero to 30 kHz. The cost is a slower loop at the other corners, where the
-crossover falls to 36 kHz at ss_hot.
+ff_cold sets the upper end. There the ramp (0.83 V/us) is large against the sensed up-slope, and the sampled current
+loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz, so the margin falls as the crossover
+rises towards it. The sampled double pole's Q, 1 / (pi (mc D' - 0.5)) with mc = 1 + Se/Sn, is about 0.5 at tt, 1.0 at
+ss_cold, 1.1 at ss_hot and 0.36 at ff_cold with the measured slopes.
 
-The estimate below uses the usual sampled-data model of peak-current-mode control, in which the ramp moves the
-current loop's low-frequency pole up and sets the Q of the double pole at half the switching frequency, with
-Q = 1 / (pi (mc D' - 0.5)) and mc = 1 + Se/Sn. Ri is from the stage bench (the drop at 0.45 A times 25), Gm from
-err_amp_ac, the ramp from the slope bench, and the FB pole (445 kohm with 100 fF and about 0.45 pF of input pair)
-and Cp are counted. The model bench measures the margin itself, from a simulation of the model with each corner's
-block figures, and that figure is the one that the voltage_loop_margin row judges.
-
-.. list-table:: Loop estimate at 300 mA, with Ri, Gm and the ramp from development runs at each corner
+.. list-table:: Voltage loop from the model at each corner's block figures, ``signoff sim tests/model_loop.toml model_loop`` at the commit that added the trim to ron_ref (the README gives the sign-off run)
    :header-rows: 1
 
    * - Corner
-     - VIN (V)
-     - Ri (V/A)
-     - Gm (uS)
-     - Ramp (V/us)
-     - Zero (kHz)
      - Crossover (kHz)
-     - Sampling Q
+     - Zero (kHz)
      - Phase margin (deg)
-     - Gain margin
-   * - tt
-     - 5.0
-     - 1.05
-     - 8.82
-     - 0.77
-     - 22.8
-     - 68
-     - 0.49
-     - 65
-     - 5.6
-   * - ss_cold
-     - 3.0
-     - 1.31
-     - 7.43
-     - 0.77
-     - 19.0
-     - 51
-     - 0.98
-     - 75
-     - 6.7
-   * - ss_hot
-     - 3.0
-     - 2.01
-     - 7.10
-     - 0.70
-     - 17.4
-     - 36
-     - 3.5
-     - 78
-     - 6.2
-   * - ff_cold
-     - 5.5
-     - 0.79
-     - 10.66
-     - 0.83
-     - 29.9
-     - 88
-     - 0.36
-     - 51
-     - 4.4
+     - Load-step recovery (us)
+     - Undershoot (mV)
+   * - tt, 5.0 V
+     - 73.3
+     - 24.3
+     - 63.2
+     - 12.6
+     - 112.0
+   * - ss_cold, 3.0 V
+     - 54.5
+     - 21.1
+     - 71.9
+     - 16.0
+     - 132.6
+   * - ss_hot, 3.0 V
+     - 65.4
+     - 19.1
+     - 71.3
+     - 15.4
+     - 100.5
+   * - ff_cold, 5.5 V
+     - 84.5
+     - 31.4
+     - 54.3
+     - 9.0
+     - 113.0
 
-The same estimate gives the previous network 32 degrees at ff_cold and 49 at tt.
+The previous amplifier gave 27.7 kHz at ss_hot and 75 kHz at ff_cold, and 27.2 us of recovery at ss_hot.
 
 Settling
 --------
 
-Once COMP has reached its final value, whatever part of it is still carried by Rz rather than by Cz is held by a FB
-error of (COMP - V(Cz)) / (Gm Rz), and that error decays with the slow closed-loop pole, close to the zero. Rz Cz is
-7.0 us at tt and 9.1 us at ss_hot, and a fit of VOUT over 25 to 70 us of a regulation run at ss_hot gives 10.2 us. Each
-run starts Cz at COMP's preset, while COMP settles at 1.39 V at ss_hot and 0.88 V at tt, so ss_hot sets the length of
-the runs. The regulation run lasts 75 us and the recovery runs 85 us. The bench judges the last 20 cycles, so the run
-must have settled about 20 us before its end. The previous network (Rz Cz of 5.2 us at tt) needed 55 and 60
-us, and the lower crossover that the margin at ff_cold needs costs about a third more simulated time in every loop run.
-
-.. list-table:: Closed-loop runs at 300 mA, development runs in /work/runs/pm (the README gives the sign-off run)
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Start
-     - VOUT (V)
-     - COMP (V)
-     - VOUT drift (mV)
-   * - loop
-     - tt, 5.0 V
-     - COMP 0.9 V
-     - 1.8016
-     - 0.883
-     - -0.07
-   * - loop
-     - tt, 3.0 V
-     - COMP 0.9 V
-     - 1.8001
-     - 1.201
-     - 0.05
-   * - loop
-     - ss_hot, 3.0 V
-     - COMP 0.9 V
-     - 1.7940
-     - 1.393
-     - 1.08
-   * - loop
-     - ff_cold, 5.5 V (55 us run)
-     - COMP 0.9 V
-     - 1.8057
-     - 0.764
-     - 0.00
-   * - loop_recovery
-     - ss_hot, 3.0 V (90 us run)
-     - COMP 1.5 V, VOUT 1.746 V
-     - 1.7951
-     - 1.393
-     - -0.18
-   * - loop_recovery
-     - ss_hot, 3.0 V (90 us run)
-     - COMP 0.3 V, VOUT 1.854 V
-     - 1.7944
-     - 1.393
-     - 0.53
-
-With the previous network the regulation run at ff_cold rang at about 125 kHz, each peak about a seventh of the one before
-it. With the present network the same run shows no ringing in its 1 us averages, and VOUT is within 5 mV of its final
-value 20 us after the start.
-
-The low start at ss_hot is the slowest. COMP and Cz start at 0.3 V against a final 1.39 V, VOUT falls to about 1.26 V
-within 8 us, and it is back within 5 mV of its final value after about 55 us.
-
-At ss_hot COMP sits 0.3 V below the upper clamp, and at 125 C the clamp's subthreshold current there is about 9 nA.
-That current lowers the amplifier's output resistance from 716 to 6.2 Mohm and moves FB by about 2 mV, so VOUT settles
-about 5 mV below 1.8 V at ss_hot. The settling hardly changes, because the resistance is still far above Rz.
+The closed-loop benches start every run from an idle state in which FB is held at REF and COMP at its start, and the
+idle stops at a fall of ON. The regulation runs and the sense offset run start from the state that the model predicts
+at the same corner, with the trim code that the model's own trim search chose, while the recovery runs keep their
+wrong starts (COMP at 1.5 V with VOUT 3% low, and 0.3 V with VOUT 3% high). The logic holds the first ON edge after
+reset, so the switch first turns on a whole period into each run, and the inductor starts at the load current plus
+three quarters of its fall over that gap, which keeps VOUT within about 20 mV through the gap and leaves the first
+pulse close to the valley current. The idle lasts 10 us, because ron_ref's ITAIL takes about 7 us to come up at
+ss_cold, and a run that started before it had come up kicked FB through the pair's gates when the tail current
+arrived. scripts/loopdeck.tcl holds every run's length in one place, and each bench prints when the
+run first met its drift gates.
 
 COMP slew
 ---------
 
-When FB is 0.1 V away from REF, the amplifier delivers Gm times 0.1 V, so COMP steps through Rz and then moves at Gm
-0.1 V / (Cz + Cp). That rate equals 0.1 V times Gm Rz times 2 pi fz, so with the zero below the crossover it cannot
-exceed about 0.1 V/us at ss_hot, and the comp_slew_rate row (0.2 V/us) is not met. The present network, with its lower
-crossover and zero, halves the rate again. Two nonlinear boosts were tried with the previous network, and both are
-described in doc/failures.rst. A boost that charges Cz only beyond a dead zone put the regulation run at tt into a limit
-cycle between the COMP clamps. A boost into COMP, limited to about 4 uA, kept tt and ss_hot stable, but it put the
-regulation run at ff_cold with VIN = 5.5 V into a limit cycle near 130 kHz. Any such boost grows with the process from
-ss_hot to ff_cold, while the loop's gain margin shrinks, so the row stays open. For errors that steer most of the
-pair's tail, the amplifier delivers its full 5 uA (tt), which moves COMP by up to 1.3 V through Rz at once and Cz at
-0.18 V/us.
-
-.. list-table:: COMP across 0.4 to 1.6 V with FB 0.1 V off REF, development runs of err_amp_slew
-   :header-rows: 1
-
-   * - Design
-     - Corner
-     - Rising (V/us)
-     - Falling (V/us)
-   * - first cut
-     - tt
-     - 0.048
-     - 0.046
-   * - previous network
-     - tt
-     - 0.074
-     - 0.070
-   * - previous network
-     - ss_cold
-     - 0.053
-     - 0.057
-   * - previous network
-     - ss_hot
-     - 0.039
-     - 0.049
-   * - previous network
-     - ff_cold
-     - 0.109
-     - 0.096
-   * - present network
-     - tt
-     - 0.035
-     - 0.034
-   * - present network
-     - ss_cold
-     - 0.025
-     - 0.027
-   * - present network
-     - ss_hot
-     - 0.020
-     - 0.024
-   * - present network
-     - ff_cold
-     - 0.051
-     - 0.045
-   * - boost into COMP, limited to 4 uA (removed)
-     - ss_hot
-     - 0.139
-     - 0.180
-   * - boost into COMP, limited to 4 uA (removed)
-     - ff_cold
-     - 0.447
-     - 0.464
+For errors beyond the dead zone, the boost moves COMP by its current times Rz at once and then charges Cz. With FB
+0.1 V off REF through 445 kohm, COMP crosses 0.4 to 1.6 V at 0.41 V/us or faster at every corner, ss_cold falling
+being the slowest (table above), against the 0.2 V/us of comp_slew_rate. The fall is the slower direction everywhere,
+because the lower clamp's follower already conducts near 0.4 V. The two earlier boosts (doc/failures.rst) took a fixed
+current, which grew towards ff_cold where the gain margin is least. This one is scaled from ITAIL, which is smallest
+at ff_cold.
 
 Real-number model
 -----------------
@@ -366,78 +337,27 @@ transistor netlists, writes them to model_params.txt in its run folder, and runs
      - The trim search, then 12 us of the trimmed oscillator, summer and comparator at the corner, with the
        sense amplifier idle and the comparator's threshold at 0.5 V.
 
-The bench then settles the model from COMP at 0.9 V and VOUT 3% low, and starts one closed-loop transistor run of
-56 us (scripts/loopdeck.tcl, the loop bench's circuit) with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5%
-high. Both are judged over their last 10 cycles, only once VOUT and COMP move by less than 2.5 mV and 10 mV between
-the halves of those cycles, and duty is the share of each cycle that SW spends above VIN/2. duty_error_pct is the
-model's duty less the transistors', in points.
+The bench then settles the model from COMP at 0.9 V and VOUT 3% low, and starts one closed-loop transistor run from
+the model's settled state (COMP, Cz, VOUT, FB and the inductor, as the loop bench starts). Both are judged over their
+last 10 cycles, only once VOUT and COMP move by less than 2.5 mV and 10 mV between the halves of those cycles, and duty
+is the share of each cycle that SW spends above VIN/2. duty_error_pct is the model's duty less the transistors', in
+points. ``tclsh model/model.tcl predict`` stops after the settled state and writes it for the loop bench, which runs it
+in its own folder.
 
 The loop gain comes from the model alone. A 10 mV sine is injected between VOUT and the divider's top at 4 to 100
 divisions of the switching frequency, so that every harmonic of the ripple drops out of the record. After 30 us the
 loop gain is read over whole periods as -VOUT/top at the injected frequency, and the crossover and its phase are
 interpolated between the two frequencies around it. recovery_us is the time from a 150 to 300 mA load step, made
-by the load's resistance with 100 ns edges, until VOUT stays within 2% of its final value, measured as the load-step
-bench measures it (scripts/loadstep.tcl).
+by the load's resistance with 100 ns edges, until VOUT stays within 2% of its final value, and undershoot_mv the mean
+VOUT before the step less its lowest value after it, both measured as the load-step bench measures them
+(scripts/loadstep.tcl). The model follows the amplifier's measured current over FB, so the boost's dead zone enters
+it, and tests/test_model_drive.tcl runs the model on a made-up table with a dead zone and a boost.
 
 `make model` runs the bench at tt. `make model-loop` runs the same block runs and model without the transistor run
-(tests/model_loop.toml) and fails when the crossover at tt leaves 50 to 150 kHz or the zero is not below it. The
-planted fault fault_circuit_model enters the high-side switch in benches/stage.spice at 40% of its width. The
-converter still regulates, but the model's crossover at tt falls from 57 kHz to 18.1 kHz, below the 22.8 kHz zero,
-and make model-loop fails on it (run on a patched copy in /work/runs/pm/fcopy), while it passes on the unpatched
-project.
-
-.. list-table:: Model figures at 300 mA with the present network, development runs in /work/runs/pm/model56 (tt, ss_cold, ss_hot, 56 us transistor run) and /work/runs/pm/model (ff_cold, 36 us transistor run); the README gives the sign-off run
-   :header-rows: 1
-
-   * - Corner
-     - Model duty (%)
-     - Transistor duty (%)
-     - Duty error (points)
-     - Crossover (kHz)
-     - Zero (kHz)
-     - Phase margin (deg)
-     - Recovery (us)
-   * - tt, 5.0 V
-     - 45.438
-     - 45.450
-     - -0.012
-     - 57.00
-     - 22.84
-     - 70.29
-     - 14.68
-   * - ss_cold, 3.0 V
-     - 75.878
-     - 75.976
-     - -0.098
-     - 40.54
-     - 19.13
-     - 79.56
-     - 20.75
-   * - ss_hot, 3.0 V
-     - 75.816
-     - 75.986
-     - -0.171
-     - 27.74
-     - 17.52
-     - 86.61
-     - 27.16
-   * - ff_cold, 5.5 V
-     - 41.335
-     - 41.362
-     - -0.027
-     - 75.05
-     - 29.99
-     - 58.17
-     - 9.14
-
-Every corner has at least 45 degrees, and ff_cold, where the margin is least, has 58. With the previous network the
-model gave 42.2 degrees at ff_cold (crossover 106.6 kHz, zero 40.2 kHz) and 55.5 at tt (run /work/runs/model), against
-the estimate's 32 and 49. The model's crossovers lie below the estimate's at every corner (27.7 against 36 kHz at
-ss_hot), because the estimate takes the peak current as COMP over Ri and leaves out the sense path's delay and time
-constant. The cause of that difference has not been traced further. Every duty error is within 0.2 points. Load-step
-recovery is a stretch row, and ss_cold and ss_hot miss its 20 us, because the lower crossover there makes the loop
-slower. At tt the model's step agrees with the transistors' (doc/datasheet.rst). The transistor run takes most of the
-bench's time, about 8 minutes of wall time per corner with four runs on the machine.
+(tests/model_loop.toml) at the four corners side by side, and fails when the crossover at any corner leaves 50 to
+150 kHz or the zero is not below it. The planted fault fault_circuit_model enters the high-side switch in
+benches/stage.spice at 40% of its width. Gm follows the replica, not the stage's switch, so Ri rises 2.5 times while
+Gm stays, and the crossover falls below 50 kHz at every corner.
 
 Testbenches
 -----------
@@ -447,17 +367,27 @@ Testbenches
 
    * - Bench
      - What it shows
+   * - ron_ref
+     - ITAIL, ILIM, the string's drop and the replica's VIN current at the corner's trimmed code, read over the last
+       10 us of a run from a VIN ramp.
+   * - ron_ref_loop
+     - The converter's loop gain, opened at the follower's gate on X in a copy of the leaf, at code 8.
+   * - ron_ref_mismatch
+     - ITAIL in each mismatch sample against its mismatch-free value in the same run, and the converter's offset, at
+       code 8. Run it with 30 samples at tt.
    * - err_amp_ac
-     - Gm, output resistance, clamp levels, supply and offset, with COMP held at 1.0 V. Run it with 30 samples at tt
-       for the offset row.
+     - Gm, output resistance, supply and offset with COMP held at 1.0 V, at code 8. Run it with 30 samples at tt for
+       the offset row.
    * - err_amp_slew
-     - COMP's rate across 0.4 to 1.6 V with FB stepped 0.1 V each side of REF through 445 kohm and 100 fF, COMP loaded
-       by the PWM comparator. It prints the slower of the two directions.
-   * - loop, loop_recovery
+     - After the trim search, the clamp levels with FB at 0.6 and 1.0 V, the current from COMP held at 1.6 V with FB at
+       REF, and COMP's rate across 0.4 to 1.6 V with FB stepped 0.1 V each side of REF through 445 kohm and 100 fF,
+       COMP loaded by the PWM comparator. It prints both directions and the slower one.
+   * - loop, loop_recovery, loop_offset
      - The whole controller with the bench stage. Each run prints vout_drift_mv, the change of the mean VOUT from the
        first to the second half of the last 20 cycles, with its sign. The bench rejects a run whose VOUT drift exceeds
-       5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT drift within 2.5 mV.
+       5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT drift within 2.5 mV. loop_offset raises
+       SNSP by 4 mV, the sense offset that lifts COMP by about 0.1 V towards its upper clamp.
    * - model
      - The block runs, the real-number model and one short closed-loop transistor run at each corner. It prints
-       duty_error_pct, phase_margin_deg and recovery_us, with the model's crossover, zero and duty and the
-       transistors' duty.
+       duty_error_pct, crossover_khz, phase_margin_deg, recovery_us and undershoot_mv, with the model's zero and duty
+       and the transistors' duty.

@@ -90,8 +90,8 @@ endmodule
 // Controller, bench power stage and output filter
 module diopcm_model;
 
-    localparam int MAX_PARAMS = 512;
-    localparam int MAX_TABLE = 128;
+    localparam int MAX_PARAMS = 2048;
+    localparam int MAX_TABLE = 512;
     localparam real PI = 3.141592653589793;
 
     // Parameters by name, from the file that the bench writes
@@ -202,12 +202,19 @@ module diopcm_model;
     // Error amplifier's output current, from its two measured tables
     // The static table holds the current into COMP with FB at REF, over COMP;
     // the drive table the change of that current over REF - FB, with COMP held.
+    // Bisect for the segment, because a fine drive table is read twice a step
     task automatic interpolate(input real v, input int first, input int count, output real value,
                                output real slope);
-        int index;
+        int index, upper, middle;
         index = first;
-        while (index < first + count - 2 && v > table_x[index + 1])
-            index++;
+        upper = first + count - 2;
+        while (index < upper) begin
+            middle = (index + upper + 1) / 2;
+            if (v > table_x[middle])
+                index = middle;
+            else
+                upper = middle - 1;
+        end
         slope = (table_y[index + 1] - table_y[index]) / (table_x[index + 1] - table_x[index]);
         value = table_y[index] + slope * (v - table_x[index]);
     endtask
@@ -424,6 +431,14 @@ module diopcm_model;
         // Error amplifier tables, each rising in its input
         read_table("ea_static", static_first, static_count);
         read_table("ea_drive", drive_first, drive_count);
+
+        // Refuse a drive table too coarse to place a dead zone's edges
+        for (int index = drive_first; index < drive_first + drive_count - 1; index++)
+            if (table_x[index + 1] > -0.1 && table_x[index] < 0.1 && table_x[index + 1] - table_x[index] > 0.0201)
+                $fatal(1, "model: the drive table steps by %g V near REF, where 20 mV is the most",
+                       table_x[index + 1] - table_x[index]);
+
+        // Hold the drive table's slope at REF to the measured Gm
         interpolate(0.0, drive_first, drive_count, current, slope);
         if (slope < 0.8 * ea_gm || slope > 1.25 * ea_gm)
             $fatal(1, "model: the drive table's slope %g S disagrees with Gm %g S", slope, ea_gm);

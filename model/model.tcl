@@ -9,10 +9,19 @@ source [file join $root scripts loopfit.tcl]
 source [file join $root scripts loadstep.tcl]
 source [file join $root scripts cycles.tcl]
 lassign [spicerun::inputs] header netlist folder
+fconfigure stdout -buffering line
 
 set mode [lindex $argv 0]
-if {$mode ni {compare loop}} {
-    error "model: give compare (block runs, model and transistor run) or loop (block runs and model)"
+if {$mode ni {compare loop predict}} {
+    error "model: give compare (block runs, model and transistor run), loop (block runs and model) or predict\
+           ?shift_v? ?load_ohm? (block runs and the model's settled state, for a closed-loop bench)"
+}
+
+# Shift the sense offset in predict mode, by what a bench inserts at SNSP
+# A source that raises SNSP by shift_v adds shift_v to the model's sense offset.
+set shift_v [expr {$mode eq "predict" && $argc > 1 ? [lindex $argv 1] : 0.0}]
+if {![string is double -strict $shift_v]} {
+    error "model: the sense offset shift is no number: $shift_v"
 }
 foreach name {SIGNOFF_VDD SIGNOFF_VDD18 SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
@@ -36,12 +45,20 @@ set stage_params {
 }
 set load_ohm 6.0
 
+# Settle at another load in predict mode, when the bench asks for one
+if {$mode eq "predict" && $argc > 2} {
+    set load_ohm [lindex $argv 2]
+    if {![string is double -strict $load_ohm] || $load_ohm <= 0} {
+        error "model: the load is no resistance: $load_ohm"
+    }
+}
+
 # Bias with the unused outputs as diode loads, shared by the block decks
 set bias_fixture {
 .subckt model_bias_input vin ib
 xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 .ends
-xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea bias
+xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea ib_rr bias
 }
 
 # Sense path from the stage's rows to VSUM, ramp held near UL and VSUM loaded by the comparator
@@ -119,9 +136,9 @@ wrdata model_stage_pulse.txt v(hs_on) v(sw) v(vsum)
 # Gm at 1 kHz and the FB input capacitance at 100 kHz with COMP held, the
 # output admittance at three frequencies, the static current with FB at REF
 # over COMP, and the current with COMP held over FB, 0.5 V each side of REF.
-proc err_amp_deck {} {
+proc err_amp_deck {code} {
     global bias_fixture
-    return [join [list $bias_fixture {
+    return [join [list $bias_fixture [trim::ties $code] {
 vsup vin 0 {vdd}
 vlog vdd18 0 {vdd18}
 xload_sa vin ib_sa model_bias_input
@@ -132,7 +149,9 @@ rref ref_source ref 1k
 vfb fb_source 0 dc 0.808 ac 0
 rfb fb_source fb 1k
 vcomp comp 0 dc 1.0 ac 0
-xea vin 0 ib_ea fb ref comp err_amp
+xrr vin 0 ib_rr trim0 trim1 trim2 trim3 itail ilim ron_ref
+xload_ilim vin ilim model_bias_input
+xea vin 0 ib_ea itail fb ref comp err_amp
 vsum_hold sum_source 0 0.5
 rsum_hold sum_source vsum 1k
 xcmp vin 0 vdd18 ib_cmp vsum comp trip pwm_comp
@@ -254,10 +273,14 @@ proc settled {path columns clock_level gate_level sw_level what} {
     return $result
 }
 
-# Stage and error amplifier runs, two at a time
+# Trim beside the stage runs, then the error amplifier at the trimmed code
+# ron_ref scales ITAIL with the oscillator's code, so the amplifier waits for the search.
 set stage_dc [spicerun::start $folder model_stage_dc [stage_dc_deck]]
-set err_amp [spicerun::start $folder model_err_amp [err_amp_deck]]
+set pulse [spicerun::start $folder model_stage_pulse [stage_pulse_deck]]
+set code [trim::for_corner $folder model]
+set err_amp [spicerun::start $folder model_err_amp [err_amp_deck $code]]
 set stage_log [spicerun::finish $stage_dc]
+set pulse_log [spicerun::finish $pulse]
 set err_amp_log [spicerun::finish $err_amp]
 
 # Read the switches, the diode and the sense transfer
@@ -297,17 +320,11 @@ puts [format "model: Gm %.3f uS, Ro %.1f Mohm, Rz %.1f kohm, Cz %.2f pF, Cp %.3f
 puts [format "model: COMP sources %.3f uA and sinks %.3f uA with FB 0.5 V off REF" \
           [expr {[lindex $drive end 1] * 1e6}] [expr {-[lindex $drive 0 1] * 1e6}]]
 
-# Trim, with the stage pulse run beside the search
-set pulse [spicerun::start $folder model_stage_pulse [stage_pulse_deck]]
-set code [trim::for_corner $folder model]
-set pulse_log [spicerun::finish $pulse]
-
-# Oscillator, ramp and comparator at the corner, beside the idle power-up of the closed loop
+# Oscillator, ramp and comparator at the corner
 set osc_data [file join $folder model_osc.txt]
 set osc [spicerun::start $folder model_osc [osc_deck $code $osc_data [expr {1000 * $hs_ron}]]]
 if {$mode eq "compare"} {
     set core [loopdeck::core $root $folder]
-    set idle [loopdeck::idle $root $core $code $folder model_loop_idle]
 }
 spicerun::finish $osc
 
@@ -343,7 +360,7 @@ puts [format "model: ramp %.4f V/us from %.4f V, comparator %.1f ns rising and %
 
 # Write the parameter file
 set params [dict create vin_v $vdd {*}$stage_params \
-    sense_gain $sense_gain sense_offset_v $sense_offset sense_tau_s $sense_tau sense_delay_s $sense_delay \
+    sense_gain $sense_gain sense_offset_v [expr {$sense_offset + $shift_v}] sense_tau_s $sense_tau sense_delay_s $sense_delay \
     osc_period_s $period osc_max_duty $duty osc_max_lead_s $max_lead osc_max_width_s $max_width \
     ramp_rate_v_s $ramp_rate ramp_start_v $ramp_start cmp_delay_rise_s $delay_rise cmp_delay_fall_s $delay_fall \
     ea_gm_s $gm ea_rz_ohm $rz ea_cz_f $cz ea_cp_f $cp \
@@ -383,18 +400,40 @@ set model_il [dict get $model il]
 set data [wave::read $record $model_columns]
 set model_cz [lindex [dict get $data cz] end]
 
-# Start the transistor run with COMP and Cz 0.15 V above the model's COMP and VOUT 2.5% high
+# Hand the settled state and the trim code to the bench that asked for them
+# A run that starts as ON falls waits the off-time for the next ON, and the logic
+# holds that first edge after reset, so the switch first turns on a whole period
+# later. The inductor starts at the load current plus three quarters of its fall
+# over that gap. Half would keep VOUT through the gap but leave the first pulse so
+# low that at VIN = 3.0 V the maximum duty needs cycles to restore it, and VOUT sagged
+# 80 mV at ss_cold; all of it would lift VOUT by about 90 mV before the loop acts.
+set gap [expr {(2.0 - $duty) * $period}]
+set load_current [expr {$model_vout / $load_ohm}]
+set fall [expr {($model_vout + $load_current * [dict get $stage_params inductor_ohm]) / [dict get $stage_params inductor_h]}]
+set model_il_start [expr {$load_current + 0.75 * $fall * $gap}]
+if {$mode eq "predict"} {
+    set handle [open [file join $folder model_prediction.txt] w]
+    puts $handle [format "code %d\ncomp %.6f\ncz %.6f\nvout %.6f\nil %.6f\nil_start %.6f\nduty %.6f" $code $model_comp \
+                      $model_cz $model_vout $model_il $model_il_start [dict get $model duty]]
+    close $handle
+    puts [format "model: predicted COMP %.4f V, Cz %.4f V, VOUT %.4f V, IL %.4f A (%.4f A as ON falls) with %+.1f mV at SNSP" \
+              $model_comp $model_cz $model_vout $model_il $model_il_start [expr {$shift_v * 1e3}]]
+    exit 0
+}
+
+# Start the transistor run from the model's settled state
 # FB starts on the divider's share of VOUT. From the idle state's FB the
 # amplifier drove COMP into its clamp first, and VOUT overshot to 2.0 V at tt.
 if {$mode eq "compare"} {
-    set transistor_comp [expr {$model_comp + 0.15}]
-    set transistor_vout [expr {1.8 * 1.025}]
-    set transistor_fb [expr {$transistor_vout * 808.0 / 1800.0}]
-    puts [format "model: transistor run from COMP %.3f V and VOUT %.3f V" $transistor_comp $transistor_vout]
-    set loop [loopdeck::start $root $core $code $idle $folder model_loop $transistor_vout $transistor_comp 56 \
+    set transistor_fb [expr {$model_vout * 808.0 / 1800.0}]
+    set idle [loopdeck::idle $root $core $code $folder model_loop_idle il0=0.3 [list comp_hold $model_comp]]
+    puts [format "model: transistor run from COMP %.4f V, Cz %.4f V, VOUT %.4f V and IL %.4f A" \
+              $model_comp $model_cz $model_vout $model_il_start]
+    set loop [loopdeck::start $root $core $code $idle $folder model_loop $model_vout $model_comp \
+                  [dict get $loopdeck::lengths compare] \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
-                  [format "v(fb)=%.5f" $transistor_fb]]
+                  [format "v(fb)=%.5f" $transistor_fb] [list cz $model_cz output [format "il0=%.5f" $model_il_start]]]
 }
 
 # Inject at the divider's top at whole fractions of the switching frequency
@@ -419,7 +458,15 @@ foreach divisor $divisors {
     lappend magnitudes $magnitude
     lappend phases $phase
 }
-lassign [loopfit::crossover $frequencies $magnitudes $phases] crossover margin
+# Fail the loop mode's shape check on a loop with no crossover, and every other mode with the reason
+if {[catch {loopfit::crossover $frequencies $magnitudes $phases} found]} {
+    if {$mode eq "loop"} {
+        puts stderr "model: $found, so the crossover and the zero break the loop's shape"
+        exit 1
+    }
+    error $found
+}
+lassign $found crossover margin
 set zero [expr {1.0 / (2 * acos(-1) * $rz * $cz)}]
 
 # Step the load from 150 to 300 mA

@@ -97,3 +97,52 @@ proc cycles::on_time {start end rises falls level_at_start threshold} {
     }
     return $total
 }
+
+# Earliest time from which every window of count cycles meets the drift gates
+# A window's drift is the change of the mean of vout and of comp from its first
+# half to its second, as analyse judges the end of a record. Returns the end of
+# the first window from which on every later window passes, or -1 if the last
+# one fails. The means come from one running integral, so long records stay fast.
+proc cycles::settled_from {xs clock vout comp threshold count vout_gate comp_gate} {
+    if {$count < 2 || $count % 2} {
+        error "cycles: the count of cycles must be even and at least 2"
+    }
+    set edges [wave::crossings $xs $clock $threshold rise]
+    if {[llength $edges] < $count + 1} {
+        error "cycles: [llength $edges] clock edges, [expr {$count + 1}] needed"
+    }
+
+    # Integrate both signals once
+    set vout_sums [list 0.0]
+    set comp_sums [list 0.0]
+    set vout_sum 0.0
+    set comp_sum 0.0
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] v0 [lrange $vout 0 end-1] v1 [lrange $vout 1 end] \
+            c0 [lrange $comp 0 end-1] c1 [lrange $comp 1 end] {
+        set vout_sum [expr {$vout_sum + 0.5 * ($v0 + $v1) * ($x1 - $x0)}]
+        set comp_sum [expr {$comp_sum + 0.5 * ($c0 + $c1) * ($x1 - $x0)}]
+        lappend vout_sums $vout_sum
+        lappend comp_sums $comp_sum
+    }
+    set vout_at [lmap edge $edges {wave::value_at $xs $vout_sums $edge}]
+    set comp_at [lmap edge $edges {wave::value_at $xs $comp_sums $edge}]
+
+    # Walk back from the last window while windows pass
+    set half [expr {$count / 2}]
+    set settled -1
+    for {set last [expr {[llength $edges] - 1}]} {$last >= $count} {incr last -1} {
+        set first [expr {$last - $count}]
+        set middle [expr {$last - $half}]
+        set drifts {}
+        foreach at [list $vout_at $comp_at] {
+            set early [expr {([lindex $at $middle] - [lindex $at $first]) / ([lindex $edges $middle] - [lindex $edges $first])}]
+            set late [expr {([lindex $at $last] - [lindex $at $middle]) / ([lindex $edges $last] - [lindex $edges $middle])}]
+            lappend drifts [expr {abs($late - $early)}]
+        }
+        if {[lindex $drifts 0] > $vout_gate || [lindex $drifts 1] > $comp_gate} {
+            break
+        }
+        set settled [lindex $edges $last]
+    }
+    return $settled
+}

@@ -3,7 +3,19 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
-namespace eval loopdeck {}
+namespace eval loopdeck {
+    # Whole-circuit run lengths in us, for every closed-loop bench
+    # Each run is judged over its last 20 cycles (10 for compare), so a length
+    # is 20 us plus what the slowest corner takes to settle from its start. From
+    # the model's state, ss_hot met the drift gates from 32.2 us on, so regulation
+    # and offset get 35. The recovery runs start off their answer on purpose.
+    # The recovery runs met their gates from 46 to 54.6 us at tt and ss_hot, so they get 60.
+    # The idle must outlast the start of ron_ref's ITAIL, about 7 us at ss_cold.
+    variable lengths {idle 10 regulation 35 offset 35 recovery 60 compare 20 loadstep_before 30 loadstep_after 60}
+
+    # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
+    variable offset_v 0.004
+}
 
 # Return the core's text with a copy of the logic's image in folder
 # ngspice lowercases the strings of a model that a subcircuit uses, so the image
@@ -19,10 +31,55 @@ proc loopdeck::core {root folder} {
     return $core
 }
 
+# Run the model bench's prediction in its own folder; returns a dict of code, comp, cz, vout, il, il_start and duty
+# il_start is the inductor current for a run that starts as ON falls.
+# shift_v is the source in series with SNSP, which the model takes as a sense offset.
+proc loopdeck::predict {root folder {shift_v 0} {load_ohm 6.0}} {
+    global env
+    set place [file join $folder model]
+    file mkdir $place
+    set saved $env(SIGNOFF_DIR)
+    set env(SIGNOFF_DIR) $place
+    set failed [catch {exec tclsh [file join $root model model.tcl] predict $shift_v $load_ohm >@ stdout 2>@ stderr} message]
+    set env(SIGNOFF_DIR) $saved
+    if {$failed} {
+        error "loop: the model's prediction failed: $message"
+    }
+    return [read_prediction [file join $place model_prediction.txt]]
+}
+
+# Read the model's prediction file; every key must be present once, as a number
+proc loopdeck::read_prediction {path} {
+    if {![file exists $path]} {
+        error "loop: the model wrote no prediction ($path)"
+    }
+    set prediction [dict create]
+    foreach line [split [string trim [read [set handle [open $path]]][close $handle]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]
+                || [string match -nocase *nan* [lindex $line 1]]} {
+            error "loop: unparsed line in the model's prediction: $line"
+        }
+        dict set prediction {*}$line
+    }
+    foreach key {code comp cz vout il il_start duty} {
+        if {![dict exists $prediction $key]} {
+            error "loop: the model's prediction has no $key"
+        }
+    }
+    if {[dict get $prediction comp] < 0.1 || [dict get $prediction comp] > 1.9
+            || abs([dict get $prediction vout] - 1.8) > 0.1 || [dict get $prediction il] <= 0
+            || [dict get $prediction il_start] <= 0} {
+        error [format "loop: the model's prediction (COMP %s V, VOUT %s V) is no regulated state" \
+                   [dict get $prediction comp] [dict get $prediction vout]]
+    }
+    return $prediction
+}
+
 # Return the input supply and logic rail with their source resistances and filters
-proc loopdeck::supplies {} {
-    return [string trim {
-vsup sup 0 {vdd}
+# source is the input supply's value, a PWL for a supply disturbance.
+proc loopdeck::supplies {{source {{vdd}}}} {
+    return [string map [list @SOURCE@ $source] [string trim {
+vsup sup 0 @SOURCE@
 rsup sup vinp 10m
 cinp vinp 0 10u
 rvin sup vin 10
@@ -32,13 +89,27 @@ cdrv vdrv 0 1u
 vlog log 0 {vdd18}
 rlog log vdd18 1
 cvdd18 vdd18 0 10n
-}]
+}]]
 }
 
 # Return the circuit with its reset, enable and run commands
-# output sets the output stage's initial inductor current and load.
-proc loopdeck::circuit {root core code reset enable commands {output il0=0.3}} {
-    return [string map [list @ROOT@ $root @CORE@ $core @SUPPLIES@ [supplies] @TRIM@ [trim::ties $code] @OUTPUT@ $output \
+# output sets the output stage's initial inductor current and load. options may
+# set offset_v, a source in series with the Kelvin tap that raises SNSP by that
+# much (a sense offset of minus that value), and supply, the input supply's value.
+proc loopdeck::circuit {root core code reset enable commands {output il0=0.3} {options {}}} {
+    set options [dict merge {offset_v 0 supply {{vdd}}} $options]
+    set offset_v [dict get $options offset_v]
+    if {![string is double -strict $offset_v]} {
+        error "loop: the inserted offset is no number: $offset_v"
+    }
+    set tap snsp
+    set offset ""
+    if {$offset_v != 0} {
+        set tap snsp_tap
+        set offset [format "voffset snsp snsp_tap %.6g" $offset_v]
+    }
+    return [string map [list @ROOT@ $root @CORE@ $core @SUPPLIES@ [supplies [dict get $options supply]] \
+                            @TRIM@ [trim::ties $code] @OUTPUT@ $output @TAP@ $tap @OFFSET@ $offset \
                             @RESET@ $reset @ENABLE@ $enable @COMMANDS@ $commands] {
 @CORE@
 .include "@ROOT@/benches/stage.spice"
@@ -59,7 +130,8 @@ rrst rsts rst_n 1k
 xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
 ven ens 0 @ENABLE@
 ren ens en 1k
-xstage hs_on en vinp vdrv vdd18 0 sw snsp snsn stage
+xstage hs_on en vinp vdrv vdd18 0 sw @TAP@ snsn stage
+@OFFSET@
 xout sw out fb 0 stage_output @OUTPUT@
 @COMMANDS@
 }]
@@ -68,10 +140,24 @@ xout sw out fb 0 stage_output @OUTPUT@
 # Power the controller up idle, with the logic in reset and the stage off; returns the state file
 # The whole circuit has no operating point that ngspice finds at every corner,
 # so the runs start from this idle state rather than from an operating point.
-proc loopdeck::idle {root core code folder name {output il0=0.3}} {
+# FB is held at REF through 1 kohm and COMP at comp_hold (an option, 0.9 V if
+# not given) through 10 kohm. An amplifier and clamp left at the idle output's
+# state kicked COMP by 0.2 to 0.5 V in the first microsecond of every run, and
+# the amplifier still sank 2.7 uA 4 us after VIN came up. The state is written
+# at the first fall of ON after the idle length, so that every run starts at
+# the beginning of an off-time and its inductor preset can allow for it.
+proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
     set idle [file join $folder $name.ic]
+    set comp_hold [expr {[dict exists $options comp_hold] ? [dict get $options comp_hold] : 0.9}]
+    set length [dict get $loopdeck::lengths idle]
     spicerun::run $folder $name [circuit $root $core $code 0 0 [join [list \
-        ".control" "tran 5n 4u uic" "wrnodev [file tail $idle]" ".endc"] \n] $output]
+        "vfb_hold fb_hold 0 0.808" "rfb_hold fb_hold fb 1k" \
+        [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k" \
+        ".control" "stop when time > ${length}u" "tran 5n [expr {$length + 2}]u uic" \
+        "delete all" "stop when v(xdut.osc_on) > 0.8" "resume" \
+        "delete all" "stop when v(xdut.osc_on) < 0.8" "resume" \
+        "delete all" "wrnodev [file tail $idle]" ".endc"] \n] \
+        $output $options]
     return $idle
 }
 
@@ -79,16 +165,20 @@ proc loopdeck::idle {root core code folder name {output il0=0.3}} {
 # Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate
 # with gear, because the trapezoidal rule stopped with a timestep error in the
 # oscillator at a maximum-duty cycle of the high start at tt. more adds
-# initial conditions, such as FB's.
-proc loopdeck::start {root core code idle folder name vout comp stop_us saves vectors {more ""}} {
+# initial conditions, such as FB's. options go to circuit, and may also set
+# cz, Cz's node when it differs from COMP, and output.
+proc loopdeck::start {root core code idle folder name vout comp stop_us saves vectors {more ""} {options {}}} {
+    set cz [expr {[dict exists $options cz] ? [dict get $options cz] : $comp}]
+    set output [expr {[dict exists $options output] ? [dict get $options output] : "il0=0.3"}]
     set commands [join [list \
         ".include \"$idle\"" \
         ".options method=gear" \
-        [string trimright ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$comp $more"] \
+        [string trimright ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
         ".control" \
         "save $saves" \
         "tran 5n ${stop_us}u uic" \
         "wrdata [file join $folder $name.txt] $vectors" \
         ".endc"] \n]
-    return [spicerun::start $folder $name [circuit $root $core $code {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands]]
+    return [spicerun::start $folder $name [circuit $root $core $code {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} \
+                                               $commands $output $options]]
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # README results table
 #
-# Usage: tclsh scripts/results_table.tcl RUN_FOLDER "run description"
+# Usage: tclsh scripts/results_table.tcl RUN_FOLDER "sentence that names the run"
 # Rewrites the README section between the results markers from the run's
 # spec/table.md and spec/values.csv, which signoff writes.
 
@@ -53,7 +53,7 @@ set last [string first $end $text]
 if {$first < 0 || $last < $first} {
     error "results: README.md has no results markers"
 }
-set section "$begin\n\nFrom $description.\n\n[join $table \n]\n\n"
+set section "$begin\n\n$description.\n\n[join $table \n]\n\n"
 set text "[string range $text 0 [expr {$first - 1}]]$section[string range $text $last end]"
 set handle [open $readme w]
 puts -nonewline $handle $text

@@ -51,3 +51,36 @@ case word_boundary_kept {
 case_fails failure_names_run_and_log {
     spicerun::check loop_low runs/loop_low.log [log_text log_timestep.txt]
 } {^spicerun: loop_low failed: .* \(see runs/loop_low.log\)$}
+
+# Read SPICE numbers with their scales, and refuse others
+case seconds_scales {
+    expr {[near [spicerun::seconds 75u] 75e-6] && [near [spicerun::seconds 2.2e-6] 2.2e-6]
+          && [near [spicerun::seconds 5n] 5e-9] && [near [spicerun::seconds 1meg] 1e6] && [near [spicerun::seconds 3m] 3e-3]}
+}
+case_fails seconds_garbled {spicerun::seconds u75} {no number}
+case_fails seconds_unknown_scale {spicerun::seconds 75x} {unknown scale}
+
+# Take the longest transient of a deck, and none from a DC run
+case stop_time_longest {near [spicerun::stop_time "tran 2n 12u\nwrdata a b\n  tran 5n 40u uic\n"] 40e-6}
+case stop_time_none {expr {[spicerun::stop_time "dc vfb 0.3 1.3 0.01\n"] == 0}}
+
+# Pace a long transient with breakpoints at each tenth, and leave a short one alone
+set paced [spicerun::paced ".control\ntran 5n 40u uic\nwrdata x v(out)\n.endc"]
+case paced_marks {
+    set lines [split $paced \n]
+    expr {[lindex $lines 1] eq "stop when time > 4u" && [lindex $lines 2] eq "tran 5n 40u uic"
+          && [llength [lsearch -all $lines resume]] == 9 && [llength [lsearch -all $lines {delete all}]] == 9
+          && [lsearch $lines {echo "spicerun: 36 of 40 us"}] > 0 && [lindex $lines end-1] eq "wrdata x v(out)"}
+}
+case paced_short_kept {
+    set body ".control\ntran 5n 4u uic\nwrnodev idle.ic\n.endc"
+    expr {[spicerun::paced $body] eq $body}
+}
+
+# Read the last time that a paced run echoed
+case reached_last {near [spicerun::reached "a\nspicerun: 8 of 40 us\nb\nspicerun: 16 of 40 us\nc"] 16e-6}
+case reached_none {expr {[spicerun::reached "Doing analysis at TEMP = 27\n"] == -1}}
+
+# Read the CPU time of a live process, and none of a missing one
+case cpu_of_this_process {expr {[spicerun::cpu_seconds [pid]] >= 0 && ![spicerun::exited [pid]]}}
+case cpu_of_missing_process {expr {[spicerun::cpu_seconds 999999999] == -1 && [spicerun::exited 999999999]}}

@@ -1,0 +1,73 @@
+# Closed-loop deck writer and its settling measure
+
+source [file join $root scripts loopdeck.tcl]
+source [file join $root scripts cycles.tcl]
+
+# Read the model's prediction, and refuse a missing, garbled or unregulated one
+set good "code 13\ncomp 1.402200\ncz 1.402150\nvout 1.794000\nil 0.299000\nil_start 0.262000\nduty 0.661000\n"
+case prediction_read {
+    set prediction [loopdeck::read_prediction [scratch prediction.txt $good]]
+    expr {[dict get $prediction code] == 13 && [near [dict get $prediction comp] 1.4022]
+          && [near [dict get $prediction cz] 1.40215]}
+}
+case_fails prediction_missing_file {loopdeck::read_prediction [file join $::scratch none.txt]} {wrote no prediction}
+case_fails prediction_missing_key {
+    loopdeck::read_prediction [scratch prediction_short.txt [regsub {cz [^\n]*\n} $good ""]]
+} {has no cz}
+case_fails prediction_garbled {
+    loopdeck::read_prediction [scratch prediction_garbled.txt [regsub {comp 1.402200} $good {comp 1.4V}]]
+} {unparsed line}
+case_fails prediction_unregulated {
+    loopdeck::read_prediction [scratch prediction_low.txt [regsub {vout 1.794000} $good {vout 1.500000}]]
+} {no regulated state}
+
+# Insert the sense offset at SNSP with the sign that raises SNSP
+case offset_source_sign {
+    set text [loopdeck::circuit /root "" 8 0 0 "" il0=0.3 {offset_v 0.004}]
+    expr {[regexp -line {^xstage .* sw snsp_tap snsn stage$} $text] && [regexp -line {^voffset snsp snsp_tap 0.004$} $text]}
+}
+case offset_none_by_default {
+    set text [loopdeck::circuit /root "" 8 0 0 ""]
+    expr {[regexp -line {^xstage .* sw snsp snsn stage$} $text] && ![string match *voffset* $text]}
+}
+case supply_disturbance {
+    set text [loopdeck::circuit /root "" 8 0 0 "" il0=0.3 {supply {pwl(0 {vdd} 10u {vdd} 11u 4.5)}}]
+    regexp -line {^vsup sup 0 pwl\(0 \{vdd\} 10u \{vdd\} 11u 4.5\)$} $text
+}
+case_fails offset_garbled {loopdeck::circuit /root "" 8 0 0 "" il0=0.3 {offset_v 4mV}} {no number}
+
+# Find when a decaying output meets the drift gates for good
+# VOUT = 1.8 + A exp(-t / tau) with a 1 MHz clock. Over a window of 20 cycles
+# ending at T the drift is A tau / 10 us exp(-T / tau) (exp(10 us / tau) - 1)^2,
+# which meets 5 mV at T = 40.78 us for A = 0.1 V and tau = 10 us, so the first
+# window end that passes for good is the clock edge at 41 us.
+proc decaying {vout_amplitude comp_amplitude tau} {
+    set xs {}
+    set clock {}
+    set vout {}
+    set comp {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        set t [expr {$index * 10e-9}]
+        lappend xs $t
+        lappend clock [expr {$t * 1e6 - floor($t * 1e6 + 1e-9) < 0.5 ? 1.0 : 0.0}]
+        lappend vout [expr {1.8 + $vout_amplitude * exp(-$t / $tau)}]
+        lappend comp [expr {0.9 + $comp_amplitude * exp(-$t / $tau)}]
+    }
+    return [list $xs $clock $vout $comp]
+}
+lassign [decaying 0.1 0.0 10e-6] xs clock vout comp
+case settled_vout_known {near [cycles::settled_from $xs $clock $vout $comp 0.5 20 0.005 0.02] 41e-6 0.005}
+case settled_comp_known {
+    lassign [decaying 0.0 0.4 10e-6] xs clock vout comp
+    near [cycles::settled_from $xs $clock $vout $comp 0.5 20 0.005 0.02] 41e-6 0.005
+}
+case settled_slower_later {
+    lassign [decaying 0.1 0.0 20e-6] xs clock vout comp
+    expr {[cycles::settled_from $xs $clock $vout $comp 0.5 20 0.005 0.02] > 55e-6}
+}
+case settled_never {
+    set ramp [lmap x $xs {expr {1.8 + 1000.0 * $x}}]
+    expr {[cycles::settled_from $xs $clock $ramp $comp 0.5 20 0.005 0.02] == -1}
+}
+case_fails settled_odd_count {cycles::settled_from $xs $clock $vout $comp 0.5 19 0.005 0.02} {must be even}
+case_fails settled_short_record {cycles::settled_from $xs $clock $vout $comp 0.5 100 0.005 0.02} {clock edges}

@@ -4,7 +4,8 @@ diopcm is the peak-current-mode control core of a 1 MHz buck converter that runs
 It senses the drop across the high-side switch while the switch conducts, amplifies it by 25, adds a compensation ramp
 from its oscillator, and compares the sum with the error amplifier's output. The oscillator's lower threshold sets the
 PWM latch and the comparator resets it, so each cycle ends when the inductor current reaches the level that the voltage
-loop asks for. The design is a port of a published 30 V BCD current-mode buck (Total dose radiation hardness technology
+loop asks for. The error amplifier's tail current comes from a replica of the high-side switch, so the voltage loop's
+gain follows the switch's on-resistance across process, supply and temperature. The design is a port of a published 30 V BCD current-mode buck (Total dose radiation hardness technology
 of high-voltage high-current monolithic DC-DC converter, Journal of Terahertz Science and Electronic Information
 Technology, 2017), and doc/datasheet.rst lists what changed in the port.
 
@@ -14,7 +15,7 @@ Technology, 2017), and doc/datasheet.rst lists what changed in the port.
                                               ▲                   ▲ VC              ▼
    REF, TRIM0..3 ──► osc ──VRAMP──────────────┘                   │       pwm_logic (SystemVerilog, d_cosim)
                       │  osc_on, osc_max ─────────────────────────┼──────────►  │   ◄── clk (100 MHz), rst_n
-                      │                                     err_amp ◄── FB, REF   │ hs_on
+   TRIM0..3 ──► ron_ref ──ITAIL────────────────────────────► err_amp ◄── FB, REF   │ hs_on
    bias ──► IB to every block                                     ▲               ▼
                                                                   └── FB divider ◄── bench stage: level shift,
   SNSP, SNSN ◄──────────────────────── sense rows (1:1000) ◄──────────────────────── drivers, switches, L, C, load
@@ -94,38 +95,49 @@ signoff/sense_amp.limits.toml. Only the last line of `signoff run` signs off: SI
 |---|---|
 | `make typical` | Netlists the leaves, draws the sense amplifier, compiles the logic and runs the whole controller with the bench power stage at the typical corner |
 | `make corners` | Runs every bench at every corner of its rows |
-| `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset) over 30 samples at tt |
+| `make mismatch` | Runs the rows that have mismatch samples (sense offset, oscillator maximum duty at a fixed trim code, error amplifier offset, ITAIL) over 30 samples at tt |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges that the four corners leave out, and writes doc/corners_table.rst |
 | `make logic` | Runs the logic's testbench and reset test in Icarus and the stock OpenROAD flow on it (doc/logic.rst) |
-| `make loadstep` | Runs the whole controller with the bench stage at tt through a load step from 150 to 300 mA, outside CI, and prints the undershoot and the recovery (benches/loadstep.tcl) |
+| `make loadstep` | Runs the whole controller with the bench stage through a load step from 150 to 300 mA at tt, or at the corner that `CORNER=ss_hot` names, outside CI, and prints the undershoot and the recovery (benches/loadstep.tcl) |
+| `make disturbance` | Runs the whole controller with the bench stage at ff_cold through a VIN dip from 5.5 to 4.5 V and back with 1 us edges, outside CI, and prints VOUT's excursions (benches/disturbance.tcl) |
 | `make plots` | Runs the sense, oscillator, loop and load-step benches at tt into build/plots/ and draws the datasheet's plots in doc/ with gnuplot |
 | `make layout` | Draws the sense amplifier with layout/sense_amp.tcl into build/layout/sense_amp.gds |
 | `make extract` | Extracts the drawn sense amplifier and matches it against its schematic (`signoff extract`) |
 | `make model` | Measures the block figures at the typical corner, runs the real-number model on them and compares its duty with a short closed-loop transistor run |
-| `make model-loop` | Runs the model alone at the typical corner and fails if its crossover leaves 50 to 150 kHz or its zero is not below it |
+| `make model-loop` | Runs the model alone at the four corners and fails if any corner's crossover leaves 50 to 150 kHz or its zero is not below it |
 | `make test` | Builds everything, runs the project's own tests and `signoff run` on each configuration in signoff/ |
 
 ## The closed-loop benches
 
-The loop bench trims the oscillator first, at the corner's process and passives but at 27 C and VIN = 5.0 V, as
-production test would. It then powers the controller up idle for 4 us with the logic in reset and the stage disabled,
-and starts every run from that state with the inductor at 0.3 A, VOUT preset and COMP preset, because the whole circuit
-has no operating point that ngspice finds at every corner. The regulation run starts COMP at mid-range (0.9 V) and
-lasts 75 us. The recovery runs start COMP at 1.5 V and at 0.3 V with VOUT 3% off, side by side, and last 85 us. Each
-run is judged over its last 20 cycles, and only if VOUT and COMP moved by less than 5 mV and 20 mV from the first half
-of those cycles to the second. The bench prints the on-time of each of those cycles, COMP, VOUT, VOUT's drift and the
-largest cycle-to-cycle step of the peak inductor current. doc/voltage_loop.rst gives the loop's estimate.
+The loop bench powers the controller up idle with the logic in reset, the stage disabled, FB held at REF and COMP held
+at its start, and starts every run from that state with the inductor, VOUT, FB and COMP preset, because the whole
+circuit has no operating point that ngspice finds at every corner. The regulation run first runs the model bench's
+block runs and the model at the corner (`tclsh model/model.tcl predict`), which also trim the oscillator at the
+corner's process and passives but at 27 C and VIN = 5.0 V, as production test would, and starts from the model's
+settled COMP, Cz and VOUT. The offset run does the same at ss_hot with a source in series with the Kelvin tap that
+raises SNSP by 4 mV (a sense offset of -4 mV, which lifts COMP by about 0.1 V towards its upper clamp). The recovery
+runs trim first and start COMP at 1.5 V and at 0.3 V with VOUT 3% off, side by side, so that only a working amplifier
+brings them back. Each run is judged over its last 20 cycles, and only if VOUT and COMP moved by less than 5 mV and
+20 mV from the first half of those cycles to the second. The bench prints the on-time of each of those cycles, COMP,
+VOUT, VOUT's drift and the largest cycle-to-cycle step of the peak inductor current, and also the time from which the
+drift gates were met for good, which is what each run's length is chosen from. Every run's length is set in
+scripts/loopdeck.tcl, and each ngspice run prints its progress about once a minute and, when it ends, its simulated
+time and its CPU and wall time. doc/voltage_loop.rst gives the loop's estimate.
 
 The model bench measures each block's figures at its corner with short transistor runs, runs the real-number model
-(model/diopcm_model.sv, with the RTL inside) on them, and compares the model's duty at SW with one 56 us closed-loop
-transistor run that starts with COMP 0.15 V above the model's answer and VOUT 2.5% high. The voltage loop's phase
-margin and the load-step recovery come from the model alone. doc/voltage_loop.rst describes it.
+(model/diopcm_model.sv, with the RTL inside) on them, and compares the model's duty at SW with one short closed-loop
+transistor run that starts from the model's settled state. The voltage loop's crossover and phase margin and the
+load-step recovery and undershoot come from the model alone.
+
+The signoff sim commands of the make targets print nothing until every run has ended, so `make typical`, `make model`,
+`make model-loop`, `make loadstep` and `make disturbance` echo each bench's log while it runs (scripts/follow.tcl).
+Magic's messages while it draws the sense amplifier go to build/layout/magic.log, which is printed only if it fails.
 
 ## Files
 
 | Path | Holds |
 |---|---|
-| xschem/ | leaf schematics (bias, sense_amp, osc, slope_sum, pwm_comp, err_amp) and xschemrc |
+| xschem/ | leaf schematics (bias, sense_amp, osc, slope_sum, pwm_comp, err_amp, ron_ref) and xschemrc |
 | spice/diopcm.spice | the controller core above the leaves, with the logic in d_cosim |
 | model/ | the real-number model of the controller and bench stage (SystemVerilog, with rtl/pwm_logic.sv inside) and its bench |
 | rtl/pwm_logic.sv | PWM latch, leading-edge blanking and maximum-duty clamp |
