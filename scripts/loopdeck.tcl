@@ -11,7 +11,9 @@ namespace eval loopdeck {
     # and offset get 35. The recovery runs start off their answer on purpose.
     # The recovery runs met their gates from 46 to 54.6 us at tt and ss_hot, so they get 60.
     # The idle must outlast the start of ron_ref's ITAIL, about 7 us at ss_cold.
-    variable lengths {idle 10 regulation 35 offset 35 recovery 60 compare 20 loadstep_before 30 loadstep_after 60}
+    # The model's transistor run from the same start had not met its gates over
+    # 10 cycles at 20 us, so it gets 35 as regulation does.
+    variable lengths {idle 10 regulation 35 offset 35 recovery 60 compare 35 loadstep_before 30 loadstep_after 60}
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
     variable offset_v 0.004
