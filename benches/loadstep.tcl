@@ -39,8 +39,8 @@ set data [file join $folder loadstep.txt]
 set commands [join [list \
     ".include \"$idle\"" \
     ".options method=gear" \
-    [format ".ic v(sw)=%.5f v(out)=%.5f v(xout.cesr)=0 v(comp)=%.5f v(xdut.xea.nz)=%.5f v(fb)=%.5f" \
-         $vout_start $vout_start $comp_start $cz_start $fb_start] \
+    [format ".ic v(out)=%.5f v(xout.cesr)=0 v(comp)=%.5f v(xdut.xea.nz)=%.5f v(fb)=%.5f" \
+         $vout_start $comp_start $cz_start $fb_start] \
     "rstep out dstep 12" \
     "xswitch dstep gstep 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20000 nf=400" \
     "+ ad=2900 as=2914.5 pd=20116 ps=20216.58" \
@@ -52,7 +52,7 @@ set commands [join [list \
     "wrdata [file join $folder loadstep.txt] v(out) l.xout.lout#branch v(comp) v(hs_on) v(dstep)" \
     ".endc"] \n]
 spicerun::run $folder loadstep [loopdeck::circuit $root $core $code \
-    {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} $commands $output]
+    {pwl(0 0 2n {vdd18})} {{vdd}} $commands $output]
 
 # Measure the step
 set record [wave::read $data {vout current comp gate switched}]

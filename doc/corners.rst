@@ -49,14 +49,15 @@ Crossings
      - high
      - fast hot devices against slow RC
 
-The benches are startup (bias and oscillator start-up), sense_dc and sense_step (sense amplifier, extracted),
-osc (trimmed frequency, maximum duty and delay), slope_sum_dc (summer), pwm_comp_delay (comparator), err_amp_ac (error
-amplifier) and stage (bench power stage). The logic rail is 1.6 V at the 3.0 V crossings and 1.95 V at the 5.5 V
-ones. The table below is written by scripts/crossings_table.tcl from ``make crossings`` run on the sources of commit
-baf05ab, and lists every row that these benches carry, with the status that ``signoff sim`` gave over the five
-crossings. Every row was met at every crossing. The stretch row of 100 ns settling is missed at ff_hot_high_rc
-(105.5 ns), as it is at ss_cold and ss_hot. Rows held at tt alone, such as
-the error amplifier's offset over mismatch samples, are not run there.
+The benches are startup (bias, oscillator and ron_ref start-up), sense_dc and sense_step (sense amplifier,
+extracted), osc (trimmed frequency, maximum duty and delay), slope_sum_dc (summer), pwm_comp_delay (comparator),
+err_amp_ac and err_amp_slew (error amplifier, the latter trimmed), ron_ref and ron_ref_loop (switch replica) and stage
+(bench power stage). The logic rail is 1.6 V at the 3.0 V crossings and 1.95 V at the 5.5 V ones. The table below is
+written by scripts/crossings_table.tcl from these benches run with ``signoff sim corners/crossings.toml ... -j 2``,
+the command that ``make crossings`` runs, on the sources of commit 0be8570, and lists every row that these benches
+carry, with the status that ``signoff sim`` gave over the five crossings. Every row was met at every crossing. The
+stretch row of 100 ns settling is missed at ff_hot_high_rc (105.5 ns), as it is at ss_cold and ss_hot. Rows held at tt
+alone, such as the error amplifier's offset over mismatch samples, are not run there.
 
 .. include:: corners_table.rst
 
@@ -64,5 +65,6 @@ Mismatch
 --------
 
 ``make mismatch`` runs the rows that have mismatch samples, 30 each at tt with fixed seeds: the sense offset on the
-schematic, the oscillator's maximum duty at the fixed trim code 8, and the error amplifier's offset. CI runs the same
+schematic, the oscillator's maximum duty at the fixed trim code 8, the error amplifier's offset and ITAIL against its
+mismatch-free value, both at code 8. CI runs the same
 samples in ``signoff run``. The README's results table gives the range over the samples of the run that it names.

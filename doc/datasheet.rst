@@ -156,10 +156,12 @@ Waveforms
 The plots are drawn by ``make plots`` (scripts/plots.tcl, gnuplot) from the wrdata files of the benches that it runs
 at tt through ``signoff sim signoff/diopcm.toml BENCH --corner tt --samples 0 --out build/plots/BENCH -j 1``. Each
 caption names its bench. The sense and oscillator plots come from runs at tt of the IP of commit 396cd31, whose sense
-amplifier and oscillator are unchanged since. The loop and load-step plots come from runs of the present network
-(the loop bench's run in /work/runs/pm/reg75 and ``make loadstep``), copied into build/plots and drawn with
-``tclsh scripts/plots.tcl -reuse -only loop,loadstep -model build/plots/model_step.txt``, where the model's file holds
-time and VOUT of the model bench's load step at tt (``make model-loop``, columns 1 and 8 of model_load_step.txt).
+amplifier and oscillator are unchanged since. The loop and load-step plots come from the loop bench and ``make
+loadstep`` at tt of commit 2e39e11, with the error amplifier before ron_ref, the boost and the switched clamp, and
+have not been redrawn for the present amplifier. The load-step table below gives the present figures. They were drawn
+with ``tclsh scripts/plots.tcl -reuse -only loop,loadstep -model build/plots/model_step.txt``, where the model's file
+holds time and VOUT of the model bench's load step at tt (``make model-loop``, columns 1 and 8 of
+model_load_step.txt).
 
 .. figure:: sense_transfer.png
 
@@ -190,36 +192,42 @@ time and VOUT of the model bench's load step at tt (``make model-loop``, columns
 Load step
 ---------
 
-``make loadstep`` runs the whole controller with the bench stage at tt and VIN = 5.0 V, outside CI. The output is
-loaded by 12 ohm (150 mA) and settles for 40 us from COMP at 0.69 V. At 40 us a second 12 ohm load is switched in by an
-nfet_g5v0d10v5 of 20 mm whose gate is driven from VIN through 100 ohm with 20 ns edges. The undershoot is the mean
-VOUT over the 10 us before the step less the lowest VOUT after it, so it includes half of the output ripple. The
-recovery is the time from the step until VOUT enters a band of 2% of its final value for the last time, where the final
-value is the mean over the last 10 us of the 100 us run. The bench refuses a run whose VOUT moved by more than 5 mV
-between the halves of the 10 us before the step, and one whose final value still moves by more than a twentieth of
-the band.
+``make loadstep`` runs the whole controller with the bench stage at tt and VIN = 5.0 V, outside CI, and ``make
+loadstep CORNER=ss_hot`` at ss_hot and VIN = 3.0 V. The output is loaded by 12 ohm (150 mA) and starts from the state
+that the model predicts at 150 mA. At 30 us a second 12 ohm load is switched in by an nfet_g5v0d10v5 of 20 mm whose
+gate is driven from VIN through 100 ohm with 20 ns edges, and the run ends 60 us later. The undershoot is the mean VOUT
+over the 10 us before the step less the lowest VOUT after it, so it includes half of the output ripple. The recovery is
+the time from the step until VOUT enters a band of 2% of its final value for the last time, where the final value is
+the mean over the last 10 us of the run. The bench refuses a run whose VOUT moved by more than 5 mV between the halves
+of the 10 us before the step, and one whose final value still moves by more than a twentieth of the band.
 
-.. list-table:: Load step from 150 to 300 mA, tt, VIN = 5.0 V
+.. list-table:: Load step from 150 to 300 mA
    :header-rows: 1
 
    * - Figure
-     - Transistors
-     - Model
+     - tt, 5.0 V, transistors
+     - tt, 5.0 V, model
+     - ss_hot, 3.0 V, transistors
+     - ss_hot, 3.0 V, model
    * - Undershoot (mV)
-     - 148.9
-     - 134.4
+     - 137.7
+     - 112.0
+     - 112.5
+     - 100.5
    * - Recovery to within 2% (us)
-     - 14.08
-     - 14.68
+     - 12.6
+     - 12.6
+     - 14.3
+     - 15.4
 
-The transistor column comes from one run of ``make loadstep`` of the commit that moved the bench's step to 40 us, which
-trimmed the oscillator to code 7. The model's column comes from the model bench's own step at tt (``make
-model-loop``), made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured by
-the same procedure (scripts/loadstep.tcl). The model's undershoot is 10% smaller. Its load switches with 100 ns
-edges, while the bench's switch adds about 0.2 ohm and follows its gate through 100 ohm, and the difference was not
-traced further. The
-specification's row holds the model's recovery within 20 us as a stretch goal, and the results below give it at every
-corner.
+The transistor columns come from ``make loadstep`` and ``make loadstep CORNER=ss_hot`` on the circuit of commit
+0be8570, which trimmed the oscillator to codes 7 and 13. The model's columns come from the model bench's own step
+(``signoff sim tests/model_loop.toml model_loop`` at each corner, the command of ``make model-loop``) on the circuit of
+the same commit, made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured
+by the same procedure (scripts/loadstep.tcl). The model's undershoot is smaller by about a tenth at ss_hot. Its load
+switches with 100 ns edges, while the bench's switch adds about 0.2 ohm and follows its gate through 100 ohm, and the
+difference was not traced further. The specification's row holds the model's recovery within 20 us as a stretch goal,
+and the results below give it at every corner.
 
 Performance
 -----------

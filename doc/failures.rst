@@ -252,7 +252,7 @@ Logic: hs_on unknown under a reset held from time zero
 ------------------------------------------------------
 
 The reset test and the logic bench both found hs_on at x while rst_n was held low from time zero, and after the
-release until the first set edge (120 unknown samples, run /work/runs/logic/bench_before_fix). A reset held from time
+release until the first set edge (120 unknown samples in the reset test and the logic bench). A reset held from time
 zero gives no edge, and Icarus settled the continuous assignment of the latch's clear before the latch's process
 waited for its edge, so the latch never saw the clear. The counter recovers on its first clk edge, but the latch has
 no clock during reset. Both clears are now always_comb, which Icarus runs once at time zero after every process has
@@ -265,8 +265,8 @@ With Rz of 387 kohm and Cz of 13.5 pF, the regulation run at ff_cold with VIN = 
 damping ratio near 0.3. The current loop's transresistance is lowest there (0.79 V/A), so the crossover was highest
 (about 120 kHz), and the ramp is large against the sensed up-slope, which puts one of the sampling poles near 190 kHz.
 The sampled-data estimate gave 32 degrees. Rz is now two thirds of its value and Cz twice, which moves the crossover at
-ff_cold to about 88 kHz and the zero to 30 kHz (51 degrees estimated), and the same run no longer rings (run
-/work/runs/pm/loop_ff). The slow pole at the zero now takes about 10 us at ss_hot, so the loop runs were lengthened
+ff_cold to about 88 kHz and the zero to 30 kHz (51 degrees estimated), and the same run no longer rings (the loop
+bench at ff_cold). The slow pole at the zero now takes about 10 us at ss_hot, so the loop runs were lengthened
 from 55 and 60 us to 75 and 85 us, and COMP's rate with FB 0.1 V off REF fell to 0.020 V/us at ss_hot.
 
 Model bench: error amplifier limited too early
@@ -436,3 +436,14 @@ With a 6 us idle, ron_ref's converter at ss_cold had not started when the regula
 0.76 to 1.15 V through the divider's 445 kohm, the falling boost pulled COMP to 0.13 V, and the run had not settled
 after 35 us. The converter's start-up branch now pulls 10 uA instead of 2.5 uA, which brings ITAIL up within about
 7 us of a VIN step at ss_cold, and the idle lasts 10 us.
+
+Closed-loop runs: timestep error at the first step at ss_hot
+------------------------------------------------------------
+
+With the 10 us idle, every regulation, offset and model run at ss_hot stopped with "timestep too small" in the
+low-side driver within the first 0.2 ns, while the same runs at the other corners went through. The idle left the stage
+disabled and SW near ground, and the run forced SW to VOUT and enabled the stage with a 2 ns edge while the preset
+inductor current had to find the low side's diode, so SW stepped through the low-side switch's Cgd into the driver.
+The stage now stays enabled from the idle on, so with the logic in reset the low side conducts as in an off-time, and
+the run keeps the idle's SW and lets the preset current flow in the low side. The recovery runs at ss_hot, which start
+the same way but from other presets, were not affected.

@@ -152,32 +152,32 @@ Results
 
    * - Figure
      - Value
-     - Run
+     - Command, on the RTL of commit f6e1968
    * - logic.failures
      - 0
-     - /work/runs/logic/logic
+     - ``signoff sim signoff/diopcm.toml logic``
    * - logic.unknown_outputs
      - 0
-     - /work/runs/logic/logic
+     - ``signoff sim signoff/diopcm.toml logic``
    * - flow.route_violations
      - 0
-     - /work/runs/logic/flow
+     - ``signoff sim signoff/diopcm.toml flow``
    * - flow.setup_slack_ns (slow)
      - 0.2687
-     - /work/runs/logic/flow
+     - ``signoff sim signoff/diopcm.toml flow``
    * - flow.hold_slack_ns (fast)
      - 0.1931
-     - /work/runs/logic/flow
+     - ``signoff sim signoff/diopcm.toml flow``
 
 The bench runs took a few seconds, and the flow run took 75 s of wall time. The worst setup path is the set edge
 to hs_on against its 2 ns budget, and the worst hold path is bit 0 of the first period counter at the fast corner.
 
 Before the fix that doc/failures.rst describes, the bench gave 1 failure and the reset test 120 unknown samples
-(/work/runs/logic/bench_before_fix).
+(``signoff sim signoff/diopcm.toml logic`` on the RTL before that fix).
 
 Planted fault
 -------------
 
 tests/faults/logic_blank_nine_cycles.patch makes blanking compare with <= instead of <, so that it lasts nine clk
-cycles. Applied to a copy of the project, it gave ``failures = 14`` in the logic bench (run /work/runs/logic/fault),
+cycles. Applied to a copy of the project, it gave ``failures = 14`` in the logic bench (benches/logic.tcl on the patched copy),
 each at a trip held to the end of blanking or arriving just after it.

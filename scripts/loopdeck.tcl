@@ -9,11 +9,12 @@ namespace eval loopdeck {
     # is 20 us plus what the slowest corner takes to settle from its start. From
     # the model's state, ss_hot met the drift gates from 32.2 us on, so regulation
     # and offset get 35. The recovery runs start off their answer on purpose.
-    # The recovery runs met their gates from 46 to 54.6 us at tt and ss_hot, so they get 60.
+    # The recovery runs met their gates from 46 to 54.6 us at tt and ss_hot, but the
+    # low start at ss_hot still drifted 2.73 mV at 60 us, so they get 70.
     # The idle must outlast the start of ron_ref's ITAIL, about 7 us at ss_cold.
     # The model's transistor run from the same start had not met its gates over
     # 10 cycles at 20 us, so it gets 35 as regulation does.
-    variable lengths {idle 10 regulation 35 offset 35 recovery 60 compare 35 loadstep_before 30 loadstep_after 60}
+    variable lengths {idle 10 regulation 35 offset 35 recovery 70 compare 35 loadstep_before 30 loadstep_after 60}
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
     variable offset_v 0.004
@@ -139,7 +140,7 @@ xout sw out fb 0 stage_output @OUTPUT@
 }]
 }
 
-# Power the controller up idle, with the logic in reset and the stage off; returns the state file
+# Power the controller up idle, with the logic in reset and the low side on; returns the state file
 # The whole circuit has no operating point that ngspice finds at every corner,
 # so the runs start from this idle state rather than from an operating point.
 # FB is held at REF through 1 kohm and COMP at comp_hold (an option, 0.9 V if
@@ -152,7 +153,7 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
     set idle [file join $folder $name.ic]
     set comp_hold [expr {[dict exists $options comp_hold] ? [dict get $options comp_hold] : 0.9}]
     set length [dict get $loopdeck::lengths idle]
-    spicerun::run $folder $name [circuit $root $core $code 0 0 [join [list \
+    spicerun::run $folder $name [circuit $root $core $code 0 {{vdd}} [join [list \
         "vfb_hold fb_hold 0 0.808" "rfb_hold fb_hold fb 1k" \
         [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k" \
         ".control" "stop when time > ${length}u" "tran 5n [expr {$length + 2}]u uic" \
@@ -164,6 +165,13 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
 }
 
 # Return a run from the idle state with the preset output, inductor and COMP
+# The stage stays enabled from the idle on, so with the logic in reset the low
+# side already conducts when the run starts, as in an off-time, and SW keeps the
+# idle's level near ground while the preset inductor current flows in the low
+# side. Forcing SW to VOUT, or enabling the stage at the start with the current
+# on the low side's diode, stepped SW through the low-side switch's Cgd at the
+# first step, and every run at ss_hot stopped with a timestep error in the
+# low-side driver.
 # Cz's node takes COMP's preset too, so that COMP holds it. The runs integrate
 # with gear, because the trapezoidal rule stopped with a timestep error in the
 # oscillator at a maximum-duty cycle of the high start at tt. more adds
@@ -175,12 +183,12 @@ proc loopdeck::start {root core code idle folder name vout comp stop_us saves ve
     set commands [join [list \
         ".include \"$idle\"" \
         ".options method=gear" \
-        [string trimright ".ic v(sw)=$vout v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
+        [string trimright ".ic v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
         ".control" \
         "save $saves" \
         "tran 5n ${stop_us}u uic" \
         "wrdata [file join $folder $name.txt] $vectors" \
         ".endc"] \n]
-    return [spicerun::start $folder $name [circuit $root $core $code {pwl(0 0 2n {vdd18})} {pwl(0 0 2n {vdd})} \
+    return [spicerun::start $folder $name [circuit $root $core $code {pwl(0 0 2n {vdd18})} {{vdd}} \
                                                $commands $output $options]]
 }
