@@ -59,7 +59,7 @@ resistors, currents and PTAT voltages removes. Production test sets t so that (1
 string's tracking of a single finger and the ratio of the slope factors. C1 is high at the slow corners, where the
 loop is slowest, so the residual leans the right way.
 
-.. list-table:: Replica and loop gain at each corner, ``signoff sim signoff/diopcm.toml ron_ref`` and ``signoff sim tests/model_loop.toml model_loop`` at the commit that added the trim to ron_ref
+.. list-table:: Replica and loop gain at each corner, ``signoff sim signoff/diopcm.toml ron_ref`` and ``signoff sim tests/model_loop.toml model_loop`` of commit 264783b
    :header-rows: 1
 
    * - Corner
@@ -151,7 +151,7 @@ against the boost.
    * - COMP
      - Output into the type-II network and the PWM comparator
 
-.. list-table:: Error amplifier, ``signoff sim signoff/diopcm.toml err_amp_ac err_amp_slew`` at each corner (err_amp_ac at code 8, err_amp_slew at the corner's trimmed code), at the commit that added the trim to ron_ref
+.. list-table:: Error amplifier, ``signoff sim signoff/diopcm.toml err_amp_ac err_amp_slew`` at each corner (err_amp_ac at code 8, err_amp_slew at the corner's trimmed code), of commit 264783b
    :header-rows: 1
 
    * - Corner
@@ -228,7 +228,7 @@ loop behaves like a pole near 190 kHz rather than the double pole at 500 kHz, so
 rises towards it. The sampled double pole's Q, 1 / (pi (mc D' - 0.5)) with mc = 1 + Se/Sn, is about 0.5 at tt, 1.0 at
 ss_cold, 1.1 at ss_hot and 0.36 at ff_cold with the measured slopes.
 
-.. list-table:: Voltage loop from the model at each corner's block figures, ``signoff sim tests/model_loop.toml model_loop`` at the commit that added the trim to ron_ref (the README gives the sign-off run)
+.. list-table:: Voltage loop from the model at each corner's block figures, ``signoff sim tests/model_loop.toml model_loop`` of commit 264783b (the README gives the sign-off run)
    :header-rows: 1
 
    * - Corner
