@@ -220,13 +220,13 @@ of the 10 us before the step, and one whose final value still moves by more than
      - 14.3
      - 15.4
 
-The transistor columns come from ``make loadstep`` and ``make loadstep CORNER=ss_hot`` on the circuit of commit
-0be8570, which trimmed the oscillator to codes 7 and 13. The model's columns come from the model bench's own step
-in the signoff run that the results below name (commit 2b5af7c), made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured
-by the same procedure (scripts/loadstep.tcl). The model's undershoot is smaller by about a tenth at ss_hot. Its load
-switches with 100 ns edges, while the bench's switch adds about 0.2 ohm and follows its gate through 100 ohm, and the
-difference was not traced further. The specification's row holds the model's recovery within 20 us as a stretch goal,
-and the results below give it at every corner.
+The transistor columns come from ``make loadstep`` and ``make loadstep CORNER=ss_hot`` on the circuit of commit 0be8570,
+which trimmed the oscillator to codes 7 and 13. The model's columns come from the model bench's own step in the signoff
+run that the results below name (commit 2b5af7c), made with the load's resistance and 100 ns edges after the model had
+settled at 150 mA, and measured by the same procedure (scripts/loadstep.tcl). The model's undershoot is smaller by about
+a tenth at ss_hot. Its load switches with 100 ns edges, while the bench's switch adds about 0.2 ohm and follows its gate
+through 100 ohm, and the difference was not traced further. The specification's row holds the model's recovery within 20
+us as a stretch goal, and the results below give it at every corner.
 
 Performance
 -----------
