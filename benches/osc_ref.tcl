@@ -12,7 +12,7 @@ lassign [loopgain::cut $text osc osc_open FB FB_GATE] copy moved
 puts "osc_ref: $moved gate(s) moved from FB to FB_GATE"
 
 # Run the two Tian injections at a mid code
-set body [string map [list @COPY@ $copy @BIAS@ [trim::bias] @TIES@ [trim::ties 8]] {
+set body [string map [list @COPY@ $copy @BIAS@ [trim::bias] @TIES@ [trim::ties 8] @TIAN@ [loopgain::tian fb 1k 10g]] {
 @COPY@
 
 * Supplies and reference through their source resistance
@@ -38,20 +38,7 @@ iprobe 0 fb dc 0 ac 0
 .control
 op
 print v(fb) v(xosc.gvi)
-alter @vprobe[acmag]=1
-ac dec 40 1k 10g
-let vx = v(fb)
-let ix = i(vprobe)
-alter @vprobe[acmag]=0
-alter @iprobe[acmag]=1
-ac dec 40 1k 10g
-let gain = -1/(1-1/(2*(ac1.ix*v(fb)-ac1.vx*i(vprobe))+ac1.vx+i(vprobe)))
-let gain_db = db(gain)
-let gain_phase = 180/pi*cph(gain)
-meas ac low_gain_db find gain_db at=1k
-meas ac low_phase find gain_phase at=1k
-meas ac crossover_hz when gain_db=0 fall=1
-meas ac crossover_phase find gain_phase at=crossover_hz
+@TIAN@
 .endc
 }]
 set log [spicerun::run $folder osc_ref $body]
@@ -63,11 +50,7 @@ if {abs($feedback - 0.808) > 0.05} {
 }
 
 # Judge the sign, then the margin
-set low_gain [spicerun::value $log low_gain_db]
-set low_phase [spicerun::value $log low_phase]
-set crossover [spicerun::value $log crossover_hz]
-set crossover_phase [spicerun::value $log crossover_phase]
-set margin [loopgain::margin $low_gain $low_phase $crossover_phase]
+lassign [loopgain::judge $log] margin crossover low_gain low_phase
 puts [format "osc_ref: %.1f dB at 1 kHz, phase %.1f deg, crossover %.4g Hz" $low_gain $low_phase $crossover]
 
 puts [format "phase_margin_deg = %.3f" $margin]

@@ -12,7 +12,7 @@ lassign [loopgain::cut $text ron_ref ron_ref_open X X_GATE] copy moved
 puts "ron_ref_loop: $moved gate(s) moved from X to X_GATE"
 
 # Run the two Tian injections at the nominal code, both outputs in tail diodes
-set body [string map [list @COPY@ $copy @TIES@ [trim::ties 8]] {
+set body [string map [list @COPY@ $copy @TIES@ [trim::ties 8] @TIAN@ [loopgain::tian x 10 1g]] {
 @COPY@
 
 * Supplies through their source resistance
@@ -34,20 +34,7 @@ iprobe 0 x dc 0 ac 0
 op
 let converter_error_mv = 1000 * (v(xrr.vs) - v(x))
 print converter_error_mv
-alter @vprobe[acmag]=1
-ac dec 40 10 1g
-let vx = v(x)
-let ix = i(vprobe)
-alter @vprobe[acmag]=0
-alter @iprobe[acmag]=1
-ac dec 40 10 1g
-let gain = -1/(1-1/(2*(ac1.ix*v(x)-ac1.vx*i(vprobe))+ac1.vx+i(vprobe)))
-let gain_db = db(gain)
-let gain_phase = 180/pi*cph(gain)
-meas ac low_gain_db find gain_db at=10
-meas ac low_phase find gain_phase at=10
-meas ac crossover_hz when gain_db=0 fall=1
-meas ac crossover_phase find gain_phase at=crossover_hz
+@TIAN@
 .endc
 }]
 set log [spicerun::run $folder ron_ref_loop $body]
@@ -59,11 +46,7 @@ if {abs($error_mv) > 5} {
 }
 
 # Judge the sign, then the margin
-set low_gain [spicerun::value $log low_gain_db]
-set low_phase [spicerun::value $log low_phase]
-set crossover [spicerun::value $log crossover_hz]
-set crossover_phase [spicerun::value $log crossover_phase]
-set margin [loopgain::margin $low_gain $low_phase $crossover_phase]
+lassign [loopgain::judge $log] margin crossover low_gain low_phase
 puts [format "ron_ref_loop: %.1f dB at 10 Hz, phase %.1f deg, crossover %.4g Hz" $low_gain $low_phase $crossover]
 
 puts [format "phase_margin_deg = %.3f" $margin]

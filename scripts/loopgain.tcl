@@ -1,6 +1,7 @@
 # Loop breaking in a copy of a netlist
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
 namespace eval loopgain {}
 
 # Return the lines of subcircuit name, continuation lines joined
@@ -106,4 +107,33 @@ proc loopgain::margin {low_gain_db low_phase crossover_phase} {
         error "loopgain: the loop has the wrong sign (low-frequency phase $low_phase deg)"
     }
     return [expr {180.0 + $crossover_phase - ($low_phase - $wrapped)}]
+}
+
+# Return the control lines of the two Tian injections at net, from low to high in Hz
+# The deck holds vprobe between net and the opened gates and iprobe into net, both
+# at zero, and runs an operating point first, so the first AC plot is ac1.
+proc loopgain::tian {net low high} {
+    return [string map [list @NET@ $net @LOW@ $low @HIGH@ $high] {alter @vprobe[acmag]=1
+ac dec 40 @LOW@ @HIGH@
+let vx = v(@NET@)
+let ix = i(vprobe)
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 @LOW@ @HIGH@
+let gain = -1/(1-1/(2*(ac1.ix*v(@NET@)-ac1.vx*i(vprobe))+ac1.vx+i(vprobe)))
+let gain_db = db(gain)
+let gain_phase = 180/pi*cph(gain)
+meas ac low_gain_db find gain_db at=@LOW@
+meas ac low_phase find gain_phase at=@LOW@
+meas ac crossover_hz when gain_db=0 fall=1
+meas ac crossover_phase find gain_phase at=crossover_hz}]
+}
+
+# Return {margin crossover low_gain low_phase} from the log of a run of tian's lines
+proc loopgain::judge {log} {
+    set low_gain [spicerun::value $log low_gain_db]
+    set low_phase [spicerun::value $log low_phase]
+    set crossover [spicerun::value $log crossover_hz]
+    set crossover_phase [spicerun::value $log crossover_phase]
+    return [list [margin $low_gain $low_phase $crossover_phase] $crossover $low_gain $low_phase]
 }

@@ -70,3 +70,18 @@ case_fails margin_wrong_sign_negative {loopgain::margin 38.2 -180.1 -290} {wrong
 case_fails margin_no_gain {loopgain::margin -3 0 -20} {no crossover}
 case_fails margin_garbled {loopgain::margin 38.2 x -110} {no number}
 case_fails margin_nan {loopgain::margin 38.2 nan -110} {no number}
+
+# Write the injections at the opened net and read a run's log
+case tian_names_net_and_band {
+    set lines [loopgain::tian x 10 1g]
+    expr {[string match "*ac1.ix*v(x)-ac1.vx*" $lines] && [string match "*ac dec 40 10 1g*" $lines]
+          && [string match "*find gain_db at=10\n*" $lines] && ![regexp {@(NET|LOW|HIGH)@} $lines]}
+}
+set tian_log "low_gain_db = 38.2\nlow_phase = -0.2\ncrossover_hz = 1.846e+05\ncrossover_phase = -110.5\n"
+case judge_known {
+    lassign [loopgain::judge $tian_log] margin crossover low_gain low_phase
+    expr {[near $margin 69.5] && [near $crossover 1.846e5] && [near $low_gain 38.2] && [near $low_phase -0.2]}
+}
+case_fails judge_wrong_sign {loopgain::judge [string map {"low_phase = -0.2" "low_phase = 179.8"} $tian_log]} {wrong sign}
+case_fails judge_missing_crossover {loopgain::judge [string map {"crossover_hz = 1.846e+05\n" ""} $tian_log]} {no value crossover_hz}
+case_fails judge_garbled {loopgain::judge [string map {"= -110.5" "= x"} $tian_log]} {not a number}
