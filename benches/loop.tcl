@@ -19,10 +19,12 @@ set comp_gate 0.02
 
 # Choose the starting states
 # The regulation and offset runs start from the model's settled state at the
-# corner, found in this run, with the inductor at the model's current for a
-# start as ON falls. The recovery runs start clearly off the working level, with
-# the inductor at 0.3 A, so that only a working amplifier brings them back. FB
-# starts on the divider's share of VOUT in every run.
+# corner, found in this run: VOUT at the model's turn-on value and held there
+# with COMP over the logic's first turn-ons, and the inductor at the current
+# that falls to the model's turn-on current over the held gap. The recovery runs
+# start clearly off the working level, with the inductor at 0.3 A and nothing
+# held, so that only a working amplifier brings them back. FB starts on the
+# divider's share of VOUT in every run.
 set options {}
 switch -- $mode {
     regulation - offset {
@@ -35,7 +37,9 @@ switch -- $mode {
         set prediction [loopdeck::predict $root $folder $shift_v]
         set code [dict get $prediction code]
         set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
-                                     vout [dict get $prediction vout] il [dict get $prediction il_start]]]
+                                     vout [dict get $prediction vout_on] il [dict get $prediction il_hold]]]
+        dict set options hold $loopdeck::held_turn_ons
+        dict set options hold_us [expr {[dict get $prediction gap_us] + $loopdeck::held_turn_ons - 1}]
     }
     recovery {
         set code [trim::for_corner $folder loop]
@@ -83,6 +87,24 @@ if {[llength $failures]} {
 foreach {name start} $starts {
     set data [wave::read [file join $folder loop_$name.txt] {clock gate current vout comp}]
     set xs [dict get $data x]
+
+    # A held run is judged only on cycles after its holds were let go
+    if {[dict exists $options hold]} {
+        set held [dict get $options hold]
+        set turn_ons [wave::crossings $xs [dict get $data gate] 0.8 rise]
+        set edges [wave::crossings $xs [dict get $data clock] 0.8 rise]
+        if {[llength $turn_ons] < $held || [llength $edges] < $cycles_kept + 1} {
+            error "loop: start $name has [llength $turn_ons] turn-ons and [llength $edges] cycles"
+        }
+        set opened [lindex $turn_ons [expr {$held - 1}]]
+        set first [lindex $edges end-$cycles_kept]
+        puts [format "loop: start %s let go of VOUT and COMP at %.2f us, and is judged from %.2f us" \
+                  $name [expr {$opened * 1e6}] [expr {$first * 1e6}]]
+        if {$opened > $first} {
+            puts stderr "loop: start $name was still held inside the cycles that it is judged on"
+            exit 1
+        }
+    }
 
     # Report when the drift gates were first met for good, the measure behind the run's length
     set since [cycles::settled_from $xs [dict get $data clock] [dict get $data vout] [dict get $data comp] 0.8 \

@@ -267,9 +267,10 @@ and P4 belong to the current limit and the hiccup, which are not built yet.
    * - G7
      - moderate
      - .ci/run took 2261 s on a clean clone, about 1010 us of it whole-circuit transistor time.
-     - The regulation runs start from the model's settled state, the idle holds FB and COMP, and every length comes
+     - The idle starts from the controller's operating point, the regulation, offset and model runs start from the
+       model's settled cycle with VOUT and COMP held through the logic's held first period, and every length comes
        from the settling that the runs showed with the faster loop.
-     - .ci/run's printed wall time
+     - .ci/run's printed wall time, and its whole-circuit time (scripts/wholetime.tcl, which fails CI above 600 us)
    * - P1
      - serious
      - A single replica finger drops only 1.3 to 3.2 mV at 20 uA, so a converter offset near 1 mV sets ITAIL.

@@ -447,3 +447,28 @@ inductor current had to find the low side's diode, so SW stepped through the low
 The stage now stays enabled from the idle on, so with the logic in reset the low side conducts as in an off-time, and
 the run keeps the idle's SW and lets the preset current flow in the low side. The recovery runs at ss_hot, which start
 the same way but from other presets, were not affected.
+
+Closed-loop runs: the logic's held first period upset every preset start
+------------------------------------------------------------------------
+
+The regulation runs of 2b5af7c met their drift gates only 21.5 to 32.2 us in, although they started from the model's
+settled state, so they needed 35 us each and CI spent 915 us of whole-circuit time. The logic holds the switch off for
+its first period after reset, and the inductor's preset (the load current plus three quarters of its fall over that
+gap) lifted VOUT by 58 mV at ss_cold through the gap. The amplifier pulled COMP down by 0.16 V in answer, the first
+pulses then started from 0.12 A, and VOUT sagged to 1.665 V before the loop caught it 12 us later. The runs now hold
+VOUT at the model's value at turn-on through 10 mohm and COMP through 10 kohm until the logic's second turn-on, with
+the inductor preset to fall to the model's turn-on current over the gap, and let both go there with ngspice's alter.
+At tt they met the drift gates over the first 20 cycles after that, so the regulation and offset runs take 24 us and
+the model's run 14 us. Each bench checks that the holds were let go
+before the first cycle that it judges.
+
+Closed-loop runs: ten microseconds of idle for ron_ref's start
+--------------------------------------------------------------
+
+The idle ran from zero for 10 us at every corner, because ron_ref's start takes about 7 us at ss_cold; the fifteen
+idles of a CI run took 180 us of whole-circuit time. ngspice does find the controller's operating point with the logic
+in reset at the four corners (with gmin stepping, and source stepping at ss_hot), with ITAIL at the value that the
+12 us idle from zero was still creeping towards. The idle now starts from that operating point and runs 2 us for the
+oscillator, then to the next fall of ON, and falls back to the 10 us idle from zero where no operating point is found.
+The start-up branches of bias and ron_ref make the zero-current state no solution, so the operating point cannot be
+the dead one.

@@ -268,15 +268,19 @@ Settling
 --------
 
 The closed-loop benches start every run from an idle state in which FB is held at REF and COMP at its start, and the
-idle stops at a fall of ON. The regulation runs and the sense offset run start from the state that the model predicts
-at the same corner, with the trim code that the model's own trim search chose, while the recovery runs keep their
-wrong starts (COMP at 1.5 V with VOUT 3% low, and 0.3 V with VOUT 3% high). The logic holds the first ON edge after
-reset, so the switch first turns on a whole period into each run, and the inductor starts at the load current plus
-three quarters of its fall over that gap, which keeps VOUT within about 20 mV through the gap and leaves the first
-pulse close to the valley current. The idle lasts 10 us, because ron_ref's ITAIL takes about 7 us to come up at
-ss_cold, and a run that started before it had come up kicked FB through the pair's gates when the tail current
-arrived. scripts/loopdeck.tcl holds every run's length in one place, and each bench prints when the
-run first met its drift gates.
+idle stops at a fall of ON. The idle starts from the operating point that ngspice finds with the logic in reset, which
+holds ron_ref's ITAIL at its settled value, and runs 2 us for the oscillator; where no operating point is found it
+starts from zero and runs 10 us, which outlasts ron_ref's start of about 7 us at ss_cold. The regulation runs, the
+sense offset run and the model bench's transistor run start from the state that the model predicts at the same corner,
+with the trim code that the model's own trim search chose, while the recovery runs keep their wrong starts (COMP at
+1.5 V with VOUT 3% low, and 0.3 V with VOUT 3% high) and hold nothing. The logic holds the first ON edge after reset, so
+the switch first turns on a whole period into each run. Through that gap and one more cycle, the preset runs hold VOUT
+at the model's value at turn-on through 10 mohm and COMP at the model's value through 10 kohm, with the inductor preset
+so that its fall over the gap ends at the model's turn-on current; at the logic's second turn-on both holds are let go,
+and the run goes on from a settled cycle. Each bench checks that the holds were let go before the first cycle that it
+judges. scripts/loopdeck.tcl holds every run's length in one place, and each bench prints when the run first met its
+drift gates. `tclsh scripts/wholetime.tcl build/signoff/diopcm/spec` adds up the transient stop times of every run
+that simulates the whole controller, and .ci/run prints it.
 
 COMP slew
 ---------

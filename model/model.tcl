@@ -411,29 +411,45 @@ set gap [expr {(2.0 - $duty) * $period}]
 set load_current [expr {$model_vout / $load_ohm}]
 set fall [expr {($model_vout + $load_current * [dict get $stage_params inductor_ohm]) / [dict get $stage_params inductor_h]}]
 set model_il_start [expr {$load_current + 0.75 * $fall * $gap}]
+
+# A run whose VOUT is held through that gap instead starts the inductor where
+# the gap's fall ends at the settled cycle's turn-on current, il_on, with
+# L dIL/dt = -(VOUT_on + IL (R_L + R_ls)) taken at the gap's mean current:
+#   IL_hold - il_on = gap (VOUT_on + (R_L + R_ls) (IL_hold + il_on) / 2) / L
+set model_vout_on [cycles::at_edges [dict get $data x] [dict get $data gate] [dict get $data vout] 0.5 $cycles_kept]
+set model_il_on [cycles::at_edges [dict get $data x] [dict get $data gate] [dict get $data il] 0.5 $cycles_kept]
+set loop_ohm [expr {[dict get $stage_params inductor_ohm] + $ls_ron}]
+set inductor_h [dict get $stage_params inductor_h]
+set model_il_hold [expr {($model_il_on + $gap * ($model_vout_on + 0.5 * $loop_ohm * $model_il_on) / $inductor_h)
+                         / (1.0 - 0.5 * $gap * $loop_ohm / $inductor_h)}]
 if {$mode eq "predict"} {
     set handle [open [file join $folder model_prediction.txt] w]
     puts $handle [format "code %d\ncomp %.6f\ncz %.6f\nvout %.6f\nil %.6f\nil_start %.6f\nduty %.6f" $code $model_comp \
                       $model_cz $model_vout $model_il $model_il_start [dict get $model duty]]
+    puts $handle [format "vout_on %.6f\nil_on %.6f\nil_hold %.6f\ngap_us %.6f" $model_vout_on $model_il_on \
+                      $model_il_hold [expr {$gap * 1e6}]]
     close $handle
     puts [format "model: predicted COMP %.4f V, Cz %.4f V, VOUT %.4f V, IL %.4f A (%.4f A as ON falls) with %+.1f mV at SNSP" \
               $model_comp $model_cz $model_vout $model_il $model_il_start [expr {$shift_v * 1e3}]]
+    puts [format "model: at turn-on VOUT %.4f V and IL %.4f A, so %.4f A for a start held over the %.3f us gap" \
+              $model_vout_on $model_il_on $model_il_hold [expr {$gap * 1e6}]]
     exit 0
 }
 
-# Start the transistor run from the model's settled state
+# Start the transistor run from the model's settled state, held as the loop bench holds it
 # FB starts on the divider's share of VOUT. From the idle state's FB the
 # amplifier drove COMP into its clamp first, and VOUT overshot to 2.0 V at tt.
 if {$mode eq "compare"} {
-    set transistor_fb [expr {$model_vout * 808.0 / 1800.0}]
     set idle [loopdeck::idle $root $core $code $folder model_loop_idle il0=0.3 [list comp_hold $model_comp]]
-    puts [format "model: transistor run from COMP %.4f V, Cz %.4f V, VOUT %.4f V and IL %.4f A" \
-              $model_comp $model_cz $model_vout $model_il_start]
-    set loop [loopdeck::start $root $core $code $idle $folder model_loop $model_vout $model_comp \
+    puts [format "model: transistor run from COMP %.4f V, Cz %.4f V, VOUT %.4f V and IL %.4f A, held over %d turn-ons" \
+              $model_comp $model_cz $model_vout_on $model_il_hold $loopdeck::held_turn_ons]
+    set loop [loopdeck::start $root $core $code $idle $folder model_loop $model_vout_on $model_comp \
                   [dict get $loopdeck::lengths compare] \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
-                  [format "v(fb)=%.5f" $transistor_fb] [list cz $model_cz output [format "il0=%.5f" $model_il_start]]]
+                  [format "v(fb)=%.5f" [expr {$model_vout_on * 808.0 / 1800.0}]] \
+                  [list cz $model_cz output [format "il0=%.5f" $model_il_hold] hold $loopdeck::held_turn_ons \
+                       hold_us [expr {$gap * 1e6 + $loopdeck::held_turn_ons - 1}]]]
 }
 
 # Inject at the divider's top at whole fractions of the switching frequency
@@ -488,6 +504,21 @@ if {$mode eq "compare"} {
     spicerun::finish $loop
     set transistors [settled [file join $folder model_loop.txt] {on sw il vout comp gate} \
                          [expr {$vdd18 / 2.0}] [expr {$vdd18 / 2.0}] [expr {$vdd / 2.0}] "transistor run"]
+
+    # Judge only cycles after the holds were let go
+    set record [wave::read [file join $folder model_loop.txt] {on sw il vout comp gate}]
+    set turn_ons [wave::crossings [dict get $record x] [dict get $record gate] [expr {$vdd18 / 2.0}] rise]
+    set edges [wave::crossings [dict get $record x] [dict get $record on] [expr {$vdd18 / 2.0}] rise]
+    if {[llength $turn_ons] < $loopdeck::held_turn_ons || [llength $edges] < $cycles_kept + 1} {
+        error "model: the transistor run has [llength $turn_ons] turn-ons and [llength $edges] cycles"
+    }
+    set opened [lindex $turn_ons [expr {$loopdeck::held_turn_ons - 1}]]
+    set first [lindex $edges end-$cycles_kept]
+    puts [format "model: the transistor run let go of VOUT and COMP at %.2f us, and is judged from %.2f us" \
+              [expr {$opened * 1e6}] [expr {$first * 1e6}]]
+    if {$opened > $first} {
+        error "model: the transistor run was still held inside the cycles that it is judged on"
+    }
     puts [format "transistor_duty_pct = %.3f" [expr {[dict get $transistors duty] * 100}]]
     puts [format "duty_error_pct = %.3f" [expr {100 * ([dict get $model duty] - [dict get $transistors duty])}]]
 }

@@ -146,3 +146,29 @@ proc cycles::settled_from {xs clock vout comp threshold count vout_gate comp_gat
     }
     return $settled
 }
+
+# Mean of values at the last count rising edges of clock
+# The loop runs read VOUT and the inductor current at the switch's turn-on with
+# the gate as clock, to start a run where a settled cycle starts.
+proc cycles::at_edges {xs clock values threshold count} {
+    if {$count < 1} {
+        error "cycles: the count of edges must be at least 1"
+    }
+    if {[llength $values] != [llength $xs]} {
+        error "cycles: [llength $values] values for [llength $xs] times"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "cycles: the value '$value' is no number"
+        }
+    }
+    set edges [wave::crossings $xs $clock $threshold rise]
+    if {[llength $edges] < $count} {
+        error "cycles: [llength $edges] rising edges, $count needed"
+    }
+    set sum 0.0
+    foreach edge [lrange $edges end-[expr {$count - 1}] end] {
+        set sum [expr {$sum + [wave::value_at $xs $values $edge]}]
+    }
+    return [expr {$sum / $count}]
+}

@@ -6,15 +6,20 @@ source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
 namespace eval loopdeck {
     # Whole-circuit run lengths in us, for every closed-loop bench
     # Each run is judged over its last 20 cycles (10 for compare), so a length
-    # is 20 us plus what the slowest corner takes to settle from its start. From
-    # the model's state, ss_hot met the drift gates from 32.2 us on, so regulation
-    # and offset get 35. The recovery runs start off their answer on purpose.
-    # The recovery runs met their gates from 46 to 54.6 us at tt and ss_hot, but the
-    # low start at ss_hot still drifted 2.73 mV at 60 us, so they get 70.
-    # The idle must outlast the start of ron_ref's ITAIL, about 7 us at ss_cold.
-    # The model's transistor run from the same start had not met its gates over
-    # 10 cycles at 20 us, so it gets 35 as regulation does.
-    variable lengths {idle 10 regulation 35 offset 35 recovery 70 compare 35 loadstep_before 30 loadstep_after 60}
+    # is 20 us (10) plus the time to the first cycle that it may judge. The
+    # regulation, offset and compare runs hold VOUT and COMP through the logic's
+    # first held period and one cycle, and let go about 2.1 us in; at tt they met
+    # the drift gates over the first 20 cycles after that, so they get 24 and 14.
+    # The recovery runs start off their answer on purpose. In the runs of 2b5af7c
+    # the low start at ss_hot drifted 2.68 mV over the 20 cycles that end at 60 us
+    # and 1.71 mV over those that end at 65 (recovery_drift allows 2.5), so they
+    # get 65. The idle runs idle_op us from an operating point, or idle us from
+    # zero where ngspice finds none, which outlasts ron_ref's 7 us start at ss_cold,
+    # and then to the next fall of ON, within 1.5 us (2 from zero).
+    variable lengths {idle_op 2 idle 10 regulation 24 offset 24 recovery 65 compare 14 loadstep_before 30 loadstep_after 60}
+
+    # Turn-ons over which the regulation runs hold VOUT and COMP: the logic's first, and one settled cycle
+    variable held_turn_ons 2
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
     variable offset_v 0.004
@@ -34,8 +39,11 @@ proc loopdeck::core {root folder} {
     return $core
 }
 
-# Run the model bench's prediction in its own folder; returns a dict of code, comp, cz, vout, il, il_start and duty
-# il_start is the inductor current for a run that starts as ON falls.
+# Run the model bench's prediction in its own folder; returns a dict of code, comp, cz, vout, il, il_start,
+# duty, vout_on, il_on, il_hold and gap_us
+# il_start is the inductor current for a run that starts as ON falls, vout_on and il_on
+# are VOUT and IL at a settled cycle's turn-on, and il_hold is the inductor current
+# for a start that holds VOUT over the gap_us before the logic's first turn-on.
 # shift_v is the source in series with SNSP, which the model takes as a sense offset.
 proc loopdeck::predict {root folder {shift_v 0} {load_ohm 6.0}} {
     global env
@@ -64,14 +72,15 @@ proc loopdeck::read_prediction {path} {
         }
         dict set prediction {*}$line
     }
-    foreach key {code comp cz vout il il_start duty} {
+    foreach key {code comp cz vout il il_start duty vout_on il_on il_hold gap_us} {
         if {![dict exists $prediction $key]} {
             error "loop: the model's prediction has no $key"
         }
     }
     if {[dict get $prediction comp] < 0.1 || [dict get $prediction comp] > 1.9
-            || abs([dict get $prediction vout] - 1.8) > 0.1 || [dict get $prediction il] <= 0
-            || [dict get $prediction il_start] <= 0} {
+            || abs([dict get $prediction vout] - 1.8) > 0.1 || abs([dict get $prediction vout_on] - 1.8) > 0.1
+            || [dict get $prediction il] <= 0 || [dict get $prediction il_start] <= 0
+            || [dict get $prediction il_hold] <= [dict get $prediction il_on] || [dict get $prediction gap_us] <= 0} {
         error [format "loop: the model's prediction (COMP %s V, VOUT %s V) is no regulated state" \
                    [dict get $prediction comp] [dict get $prediction vout]]
     }
@@ -141,10 +150,12 @@ xout sw out fb 0 stage_output @OUTPUT@
 }
 
 # Power the controller up idle, with the logic in reset and the low side on; returns the state file
-# The whole circuit has no operating point that ngspice finds at every corner,
-# so the runs start from this idle state rather than from an operating point.
-# FB is held at REF through 1 kohm and COMP at comp_hold (an option, 0.9 V if
-# not given) through 10 kohm. An amplifier and clamp left at the idle output's
+# The idle starts from the operating point that ngspice finds with the logic in
+# reset, which holds ron_ref's ITAIL at its settled value from the start, and runs
+# idle_op us for the oscillator to run. Where ngspice finds no operating point, it
+# starts from zero instead and runs idle us, which outlasts the start of ron_ref's
+# ITAIL. FB is held at REF through 1 kohm and COMP at comp_hold (an option, 0.9 V
+# if not given) through 10 kohm. An amplifier and clamp left at the idle output's
 # state kicked COMP by 0.2 to 0.5 V in the first microsecond of every run, and
 # the amplifier still sank 2.7 uA 4 us after VIN came up. The state is written
 # at the first fall of ON after the idle length, so that every run starts at
@@ -152,16 +163,43 @@ xout sw out fb 0 stage_output @OUTPUT@
 proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
     set idle [file join $folder $name.ic]
     set comp_hold [expr {[dict exists $options comp_hold] ? [dict get $options comp_hold] : 0.9}]
-    set length [dict get $loopdeck::lengths idle]
-    spicerun::run $folder $name [circuit $root $core $code 0 {{vdd}} [join [list \
-        "vfb_hold fb_hold 0 0.808" "rfb_hold fb_hold fb 1k" \
-        [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k" \
-        ".control" "stop when time > ${length}u" "tran 5n [expr {$length + 2}]u uic" \
-        "delete all" "stop when v(xdut.osc_on) > 0.8" "resume" \
-        "delete all" "stop when v(xdut.osc_on) < 0.8" "resume" \
-        "delete all" "wrnodev [file tail $idle]" ".endc"] \n] \
-        $output $options]
-    return $idle
+    set holds [list "vfb_hold fb_hold 0 0.808" "rfb_hold fb_hold fb 1k" \
+                   [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k"]
+    foreach {start key margin} {"" idle_op 1.5 uic idle 2} {
+        set length [dict get $loopdeck::lengths $key]
+        set stop_us [expr {$length + $margin}]
+        set body [circuit $root $core $code 0 {{vdd}} [join [list {*}$holds \
+            ".control" "stop when time > ${length}u" [string trimright "tran 5n ${stop_us}u $start"] \
+            "delete all" "stop when v(xdut.osc_on) > 0.8" "resume" \
+            "delete all" "stop when v(xdut.osc_on) < 0.8" "resume" \
+            "delete all" "wrnodev [file tail $idle]" ".endc"] \n] \
+            $output $options]
+        if {![catch {spicerun::run $folder $name $body} message]} {
+            set written [written_at $idle]
+            if {$written >= $stop_us * 1e-6 * (1 - 1e-6)} {
+                error "loop: the idle reached its end at [expr {$written * 1e6}] us with no fall of ON"
+            }
+            puts [format "loop: idle state written at %.3f us" [expr {$written * 1e6}]]
+            return $idle
+        }
+        if {$start eq "uic"} {
+            error $message
+        }
+        puts "loop: no operating point for the idle ($message), so it starts from zero"
+    }
+}
+
+# The simulation time at which wrnodev wrote a state file, in seconds
+proc loopdeck::written_at {path} {
+    if {![file exists $path]} {
+        error "loop: no state file $path"
+    }
+    set text [read [set handle [open $path]]][close $handle]
+    if {![regexp -line {^\*\s*Recorded at simulation time:\s*(\S+)\s*$} $text -> time]
+            || ![string is double -strict $time]} {
+        error "loop: $path does not say when it was written"
+    }
+    return $time
 }
 
 # Return a run from the idle state with the preset output, inductor and COMP
@@ -176,19 +214,49 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
 # with gear, because the trapezoidal rule stopped with a timestep error in the
 # oscillator at a maximum-duty cycle of the high start at tt. more adds
 # initial conditions, such as FB's. options go to circuit, and may also set
-# cz, Cz's node when it differs from COMP, and output.
+# cz, Cz's node when it differs from COMP, output, and hold with hold_us.
+# With hold, a count of turn-ons, VOUT is held at its preset through 10 mohm and
+# COMP at its own through 10 kohm until the logic's hold-th turn-on, and then both
+# are let go. The logic holds its first period after reset, which with VOUT free
+# lifted VOUT by 58 mV and then sagged it by 135 mV at ss_cold before the loop
+# caught it; held, the run starts on a settled cycle at that turn-on. hold_us, the
+# time by which the holds should have gone, only sets the first progress line.
 proc loopdeck::start {root core code idle folder name vout comp stop_us saves vectors {more ""} {options {}}} {
+    return [spicerun::start $folder $name [run_body $root $core $code $idle $folder $name $vout $comp $stop_us \
+                                               $saves $vectors $more $options]]
+}
+
+# The deck body of a run that start begins
+proc loopdeck::run_body {root core code idle folder name vout comp stop_us saves vectors {more ""} {options {}}} {
     set cz [expr {[dict exists $options cz] ? [dict get $options cz] : $comp}]
     set output [expr {[dict exists $options output] ? [dict get $options output] : "il0=0.3"}]
+    set hold [expr {[dict exists $options hold] ? [dict get $options hold] : 0}]
+    if {![string is integer -strict $hold] || $hold < 0} {
+        error "loop: the count of held turn-ons is no count: $hold"
+    }
+    set run [list "tran 5n ${stop_us}u uic"]
+    set holds {}
+    if {$hold > 0} {
+        set holds [list [format "vout_hold out_hold 0 %.6f" $vout] "rout_hold out_hold out 10m" \
+                       [format "vcomp_hold comp_hold 0 %.6f" $comp] "rcomp_hold comp_hold comp 10k"]
+        set run [list "stop when v(hs_on) > 0.9" [lindex $run 0]]
+        for {set count 1} {$count < $hold} {incr count} {
+            lappend run "delete all" "stop when v(hs_on) < 0.9" "resume" "delete all" "stop when v(hs_on) > 0.9" "resume"
+        }
+        set hold_us [expr {[dict exists $options hold_us] ? [dict get $options hold_us] : 0}]
+        lappend run "alter rout_hold = 1e12" "alter rcomp_hold = 1e12" "delete all" \
+            "let opened = time\[length(time) - 1\] * 1e6" "echo \"loop: holds opened at \$&opened us\"" \
+            {*}[spicerun::onward [expr {$stop_us * 1e-6}] [expr {$hold_us * 1e-6}]]
+    }
     set commands [join [list \
+        {*}$holds \
         ".include \"$idle\"" \
         ".options method=gear" \
         [string trimright ".ic v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
         ".control" \
         "save $saves" \
-        "tran 5n ${stop_us}u uic" \
+        {*}$run \
         "wrdata [file join $folder $name.txt] $vectors" \
         ".endc"] \n]
-    return [spicerun::start $folder $name [circuit $root $core $code {pwl(0 0 2n {vdd18})} {{vdd}} \
-                                               $commands $output $options]]
+    return [circuit $root $core $code {pwl(0 0 2n {vdd18})} {{vdd}} $commands $output $options]
 }

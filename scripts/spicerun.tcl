@@ -88,30 +88,50 @@ proc spicerun::seconds {text} {
 
 # Return body with a progress line echoed every tenth of each long transient
 # ngspice's own progress output is switched off (norefvalue), so breakpoints
-# pause the run, echo the time reached and resume it.
+# pause the run, echo the time reached and resume it. A transient that the body
+# stops itself (a 'stop when' line just before it) is left to the body, which
+# resumes it with onward.
 proc spicerun::paced {body} {
     variable paced_from
     set lines {}
+    set previous ""
     foreach line [split $body \n] {
-        if {![regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $line -> end] || [seconds $end] < $paced_from} {
+        if {![regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $line -> end] || [seconds $end] < $paced_from
+                || [regexp -nocase {^\s*stop\s+when\y} $previous]} {
             lappend lines $line
+            set previous $line
             continue
         }
-        set stop [seconds $end]
-        set marks {}
-        for {set index 1} {$index < 10} {incr index} {
-            lappend marks [format %.6g [expr {$stop * $index / 10.0 * 1e6}]]
-        }
-        lappend lines "stop when time > [lindex $marks 0]u" $line
-        foreach mark $marks next [lrange $marks 1 end] {
-            lappend lines "delete all" "echo \"spicerun: $mark of [format %.6g [expr {$stop * 1e6}]] us\""
-            if {$next ne ""} {
-                lappend lines "stop when time > ${next}u"
-            }
-            lappend lines "resume"
-        }
+        lappend lines {*}[onward [seconds $end] 0 $line]
+        set previous $line
     }
     return [join $lines \n]
+}
+
+# The lines that run a transient on to stop seconds, echoing every tenth after from
+# With first, the transient's own line, they start it; without, they resume a
+# transient that the body had paused.
+proc spicerun::onward {stop from {first ""}} {
+    set marks {}
+    for {set index 1} {$index < 10} {incr index} {
+        set mark [expr {$stop * $index / 10.0}]
+        if {$mark > $from} {
+            lappend marks [format %.6g [expr {$mark * 1e6}]]
+        }
+    }
+    set total [format %.6g [expr {$stop * 1e6}]]
+    if {[llength $marks] == 0} {
+        return [expr {$first eq "" ? [list resume] : [list $first]}]
+    }
+    set lines [list "stop when time > [lindex $marks 0]u" [expr {$first eq "" ? "resume" : $first}]]
+    foreach mark $marks next [lrange $marks 1 end] {
+        lappend lines "delete all" "echo \"spicerun: $mark of $total us\""
+        if {$next ne ""} {
+            lappend lines "stop when time > ${next}u"
+        }
+        lappend lines "resume"
+    }
+    return $lines
 }
 
 # The last time that a paced run echoed, in seconds, or -1

@@ -64,3 +64,21 @@ case cycles_drift_sign {near [dict get $drifting vout_drift] 0.01 0.02}
 lassign [record 10 0.4 {0.4}] xs clock gate current vout comp
 case_fails cycles_odd_count {cycles::analyse $xs $clock $gate $current $vout $comp 0.9 7} {even}
 case_fails cycles_too_short {cycles::analyse $xs $clock $gate $current $vout $comp 0.9 20} {clock edges}
+
+# Read the current at the switch's turn-on: the valley, not the peak at turn-off
+lassign [record 45 0.4 {0.4}] xs clock gate current vout comp
+case at_edges_valley {near [cycles::at_edges $xs $gate $current 0.9 10] 0.3 0.01}
+case at_edges_vout {near [cycles::at_edges $xs $gate $vout 0.9 10] 1.8 1e-6}
+
+# Take the last edges, in both orders of unequal cycles, and average over the count
+lassign [record 45 0.4 {0.40 0.44}] xs clock gate current vout comp
+case at_edges_last_low {near [cycles::at_edges $xs $gate $current 0.9 1] 0.30 0.01}
+case at_edges_pair_mean {near [cycles::at_edges $xs $gate $current 0.9 2] 0.32 0.01}
+lassign [record 45 0.4 {0.44 0.40}] xs clock gate current vout comp
+case at_edges_last_high {near [cycles::at_edges $xs $gate $current 0.9 1] 0.34 0.01}
+
+# Refuse too few edges, unequal lists and a garbled value
+lassign [record 3 0.4 {0.4}] xs clock gate current vout comp
+case_fails at_edges_too_few {cycles::at_edges $xs $gate $current 0.9 10} {rising edges}
+case_fails at_edges_unequal {cycles::at_edges $xs $gate [lrange $current 1 end] 0.9 1} {values for}
+case_fails at_edges_garbled {cycles::at_edges $xs $gate [lreplace $current 1000 1000 0.3A] 0.9 3} {no number}

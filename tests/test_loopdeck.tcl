@@ -4,7 +4,7 @@ source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts cycles.tcl]
 
 # Read the model's prediction, and refuse a missing, garbled or unregulated one
-set good "code 13\ncomp 1.402200\ncz 1.402150\nvout 1.794000\nil 0.299000\nil_start 0.262000\nduty 0.661000\n"
+set good "code 13\ncomp 1.402200\ncz 1.402150\nvout 1.794000\nil 0.299000\nil_start 0.262000\nduty 0.661000\nvout_on 1.790000\nil_on 0.262000\nil_hold 0.795000\ngap_us 1.150000\n"
 case prediction_read {
     set prediction [loopdeck::read_prediction [scratch prediction.txt $good]]
     expr {[dict get $prediction code] == 13 && [near [dict get $prediction comp] 1.4022]
@@ -17,6 +17,9 @@ case_fails prediction_missing_key {
 case_fails prediction_garbled {
     loopdeck::read_prediction [scratch prediction_garbled.txt [regsub {comp 1.402200} $good {comp 1.4V}]]
 } {unparsed line}
+case_fails prediction_hold_below_turn_on {
+    loopdeck::read_prediction [scratch prediction_hold.txt [regsub {il_hold 0.795000} $good {il_hold 0.200000}]]
+} {no regulated state}
 case_fails prediction_unregulated {
     loopdeck::read_prediction [scratch prediction_low.txt [regsub {vout 1.794000} $good {vout 1.500000}]]
 } {no regulated state}
@@ -71,3 +74,37 @@ case settled_never {
 }
 case_fails settled_odd_count {cycles::settled_from $xs $clock $vout $comp 0.5 19 0.005 0.02} {must be even}
 case_fails settled_short_record {cycles::settled_from $xs $clock $vout $comp 0.5 100 0.005 0.02} {clock edges}
+
+# Hold VOUT and COMP until the given turn-on, then let both go and pace the rest
+proc held_body {hold} {
+    loopdeck::run_body /root "" 8 idle.ic /run loop_preset 1.79 0.88 24 {v(out)} {v(out)} "" \
+        [list hold $hold hold_us 2.1 output il0=0.77]
+}
+case hold_two_turn_ons {
+    set lines [split [held_body 2] \n]
+    set tran [lsearch $lines {tran 5n 24u uic}]
+    set opened [lsearch $lines {alter rout_hold = 1e12}]
+    expr {[lindex $lines [expr {$tran - 1}]] eq "stop when v(hs_on) > 0.9"
+          && [llength [lsearch -all $lines {stop when v(hs_on) > 0.9}]] == 2
+          && [llength [lsearch -all $lines {stop when v(hs_on) < 0.9}]] == 1
+          && $opened > $tran && [lindex $lines [expr {$opened + 1}]] eq "alter rcomp_hold = 1e12"
+          && [lsearch $lines {stop when time > 2.4u}] > $opened
+          && [lsearch $lines {vout_hold out_hold 0 1.790000}] >= 0 && [lsearch $lines {rout_hold out_hold out 10m}] >= 0
+          && [lsearch $lines {vcomp_hold comp_hold 0 0.880000}] >= 0}
+}
+case hold_none_by_default {
+    set text [loopdeck::run_body /root "" 8 idle.ic /run loop_low 1.854 0.3 65 {v(out)} {v(out)}]
+    expr {![string match *hold* $text] && ![string match {*stop when v(hs_on)*} $text]
+          && [regexp -line {^tran 5n 65u uic$} $text]}
+}
+case_fails hold_garbled {held_body two} {no count}
+case_fails hold_negative {held_body -1} {no count}
+
+# Read when the idle state was written, and refuse a state file that does not say
+case written_at_read {
+    near [loopdeck::written_at [scratch idle_ok.ic "* Intermediate Transient Solution\n* Circuit: * loop_idle\n* Recorded at simulation time: 2.91e-06\n.ic v(out) = 0.003\n"]] 2.91e-6
+}
+case_fails written_at_missing {loopdeck::written_at [file join $::scratch none.ic]} {no state file}
+case_fails written_at_garbled {
+    loopdeck::written_at [scratch idle_bad.ic "* Recorded at simulation time: soon\n.ic v(out) = 0.003\n"]
+} {does not say}

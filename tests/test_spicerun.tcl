@@ -77,6 +77,19 @@ case paced_short_kept {
     expr {[spicerun::paced $body] eq $body}
 }
 
+# Leave a transient that the body stops itself, and resume it with marks after from only
+case paced_self_stopped_kept {
+    set body ".control\nstop when v(hs_on) > 0.9\ntran 5n 40u uic\nalter rhold = 1e12\n.endc"
+    expr {[spicerun::paced $body] eq $body}
+}
+case onward_after_from {
+    set lines [spicerun::onward 14e-6 2.5e-6]
+    expr {[lindex $lines 0] eq "stop when time > 2.8u" && [lindex $lines 1] eq "resume"
+          && [lsearch $lines {echo "spicerun: 1.4 of 14 us"}] < 0 && [lsearch $lines {echo "spicerun: 12.6 of 14 us"}] > 0
+          && [llength [lsearch -all $lines resume]] == 9 && [lindex $lines end] eq "resume"}
+}
+case onward_past_every_mark {expr {[spicerun::onward 14e-6 14e-6] eq "resume"}}
+
 # Read the last time that a paced run echoed
 case reached_last {near [spicerun::reached "a\nspicerun: 8 of 40 us\nb\nspicerun: 16 of 40 us\nc"] 16e-6}
 case reached_none {expr {[spicerun::reached "Doing analysis at TEMP = 27\n"] == -1}}
