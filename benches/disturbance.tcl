@@ -18,10 +18,10 @@ set rise_us [expr {$fall_us + $edge_us + $low_us}]
 set supply [format "pwl(0 {vdd} %gu {vdd} %gu {vdd-%g} %gu {vdd-%g} %gu {vdd})" $fall_us \
                 [expr {$fall_us + $edge_us}] $dip_v $rise_us $dip_v [expr {$rise_us + $edge_us}]]
 
-# Start from the model's settled state, with the trim code it chose
+# Start from the model's settled state, with the trim code it chose, held as the loop bench holds it
 set prediction [loopdeck::predict $root $folder]
 set code [dict get $prediction code]
-set vout [dict get $prediction vout]
+set vout [dict get $prediction vout_on]
 set core [loopdeck::core $root $folder]
 set idle [loopdeck::idle $root $core $code $folder loop_idle il0=0.3 [list comp_hold [dict get $prediction comp]]]
 puts [format "disturbance: VIN down by %.1f V at %s us and back at %s us, %s us in all" $dip_v $fall_us $rise_us $stop_us]
@@ -29,7 +29,8 @@ set run [loopdeck::start $root $core $code $idle $folder disturbance $vout [dict
              {v(out) v(comp) v(vinp) v(xstage.lg) l.xout.lout#branch} \
              {v(out) v(comp) v(vinp) v(xstage.lg) l.xout.lout#branch} \
              [format "v(fb)=%.5f" [expr {$vout * 808.0 / 1800.0}]] \
-             [list cz [dict get $prediction cz] supply $supply output [format "il0=%.5f" [dict get $prediction il_start]]]]
+             [list cz [dict get $prediction cz] supply $supply output [format "il0=%.5f" [dict get $prediction il_hold]] \
+                  hold $loopdeck::held_turn_ons hold_us [expr {[dict get $prediction gap_us] + ($loopdeck::held_turn_ons - 1) * [dict get $prediction period_us]}]]]
 spicerun::finish $run
 
 # Report VOUT's excursions during the dip and after it

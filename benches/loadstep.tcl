@@ -47,6 +47,7 @@ set commands [join [list \
     "vstep steps 0 pulse(0 {vdd} ${step_us}u 20n 20n 1 2)" \
     "rgate steps gstep 100" \
     ".control" \
+    $loopdeck::trtol \
     "save v(out) v(comp) v(hs_on) l.xout.lout#branch v(dstep)" \
     "tran 5n ${stop_us}u uic" \
     "wrdata [file join $folder loadstep.txt] v(out) l.xout.lout#branch v(comp) v(hs_on) v(dstep)" \

@@ -12,7 +12,6 @@ set mode [lindex $argv 0]
 if {$mode ni {regulation recovery offset}} {
     error "loop: give regulation, recovery or offset"
 }
-set stop_us [dict get $loopdeck::lengths $mode]
 set cycles_kept 20
 set vout_gate 0.005
 set comp_gate 0.02
@@ -39,10 +38,12 @@ switch -- $mode {
         set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
                                      vout [dict get $prediction vout_on] il [dict get $prediction il_hold]]]
         dict set options hold $loopdeck::held_turn_ons
-        dict set options hold_us [expr {[dict get $prediction gap_us] + $loopdeck::held_turn_ons - 1}]
+        dict set options hold_us [expr {[dict get $prediction gap_us] + ($loopdeck::held_turn_ons - 1) * [dict get $prediction period_us]}]
+        set stop_us [loopdeck::held_length [dict get $prediction gap_us] [dict get $prediction period_us] $cycles_kept]
     }
     recovery {
         set code [trim::for_corner $folder loop]
+        set stop_us [dict get $loopdeck::lengths recovery]
         set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
     }
 }

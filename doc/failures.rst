@@ -458,9 +458,11 @@ gap) lifted VOUT by 58 mV at ss_cold through the gap. The amplifier pulled COMP 
 pulses then started from 0.12 A, and VOUT sagged to 1.665 V before the loop caught it 12 us later. The runs now hold
 VOUT at the model's value at turn-on through 10 mohm and COMP through 10 kohm until the logic's second turn-on, with
 the inductor preset to fall to the model's turn-on current over the gap, and let both go there with ngspice's alter.
-At tt they met the drift gates over the first 20 cycles after that, so the regulation and offset runs take 24 us and
-the model's run 14 us. Each bench checks that the holds were let go
-before the first cycle that it judges.
+At tt they met the drift gates over the first 20 cycles after that. A fixed 24 us then left the first judged cycle of
+the offset run at ss_hot inside the hold, because the oscillator, trimmed at 27 C, runs at about 0.92 MHz at 125 C,
+and the bench refused the run. Each held run now lasts the gap, one period, the cycles that it judges and one cycle
+more, in the corner's own period from the model (scripts/loopdeck.tcl, held_length), and each bench checks that the
+holds were let go before the first cycle that it judges.
 
 Closed-loop runs: ten microseconds of idle for ron_ref's start
 --------------------------------------------------------------

@@ -426,8 +426,8 @@ if {$mode eq "predict"} {
     set handle [open [file join $folder model_prediction.txt] w]
     puts $handle [format "code %d\ncomp %.6f\ncz %.6f\nvout %.6f\nil %.6f\nil_start %.6f\nduty %.6f" $code $model_comp \
                       $model_cz $model_vout $model_il $model_il_start [dict get $model duty]]
-    puts $handle [format "vout_on %.6f\nil_on %.6f\nil_hold %.6f\ngap_us %.6f" $model_vout_on $model_il_on \
-                      $model_il_hold [expr {$gap * 1e6}]]
+    puts $handle [format "vout_on %.6f\nil_on %.6f\nil_hold %.6f\ngap_us %.6f\nperiod_us %.6f" $model_vout_on \
+                      $model_il_on $model_il_hold [expr {$gap * 1e6}] [expr {$period * 1e6}]]
     close $handle
     puts [format "model: predicted COMP %.4f V, Cz %.4f V, VOUT %.4f V, IL %.4f A (%.4f A as ON falls) with %+.1f mV at SNSP" \
               $model_comp $model_cz $model_vout $model_il $model_il_start [expr {$shift_v * 1e3}]]
@@ -444,12 +444,12 @@ if {$mode eq "compare"} {
     puts [format "model: transistor run from COMP %.4f V, Cz %.4f V, VOUT %.4f V and IL %.4f A, held over %d turn-ons" \
               $model_comp $model_cz $model_vout_on $model_il_hold $loopdeck::held_turn_ons]
     set loop [loopdeck::start $root $core $code $idle $folder model_loop $model_vout_on $model_comp \
-                  [dict get $loopdeck::lengths compare] \
+                  [loopdeck::held_length [expr {$gap * 1e6}] [expr {$period * 1e6}] $cycles_kept] \
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
                   [format "v(fb)=%.5f" [expr {$model_vout_on * 808.0 / 1800.0}]] \
                   [list cz $model_cz output [format "il0=%.5f" $model_il_hold] hold $loopdeck::held_turn_ons \
-                       hold_us [expr {$gap * 1e6 + $loopdeck::held_turn_ons - 1}]]]
+                       hold_us [expr {($gap + ($loopdeck::held_turn_ons - 1) * $period) * 1e6}]]]
 }
 
 # Inject at the divider's top at whole fractions of the switching frequency

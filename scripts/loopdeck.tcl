@@ -5,21 +5,30 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
 namespace eval loopdeck {
     # Whole-circuit run lengths in us, for every closed-loop bench
-    # Each run is judged over its last 20 cycles (10 for compare), so a length
-    # is 20 us (10) plus the time to the first cycle that it may judge. The
+    # Each run is judged over its last 20 cycles (10 for the model's compare). The
     # regulation, offset and compare runs hold VOUT and COMP through the logic's
-    # first held period and one cycle, and let go about 2.1 us in; at tt they met
-    # the drift gates over the first 20 cycles after that, so they get 24 and 14.
-    # The recovery runs start off their answer on purpose. In the runs of 2b5af7c
-    # the low start at ss_hot drifted 2.68 mV over the 20 cycles that end at 60 us
-    # and 1.71 mV over those that end at 65 (recovery_drift allows 2.5), so they
-    # get 65. The idle runs idle_op us from an operating point, or idle us from
-    # zero where ngspice finds none, which outlasts ron_ref's 7 us start at ss_cold,
-    # and then to the next fall of ON, within 1.5 us (2 from zero).
-    variable lengths {idle_op 2 idle 10 regulation 24 offset 24 recovery 65 compare 14 loadstep_before 30 loadstep_after 60}
+    # first held period and one cycle, and then run one cycle more than they judge
+    # (held_length), in the corner's own periods: at ss_hot the oscillator, trimmed
+    # at 27 C, runs at about 0.92 MHz, and a fixed 24 us left the first judged cycle
+    # inside the hold. At tt they met the drift gates over the first 20 cycles after
+    # the holds went. The recovery runs start off their answer on purpose. In the
+    # runs of 2b5af7c the low start at ss_hot drifted 2.68 mV over the 20 cycles that
+    # end at 60 us and 1.71 mV over those that end at 65 (recovery_drift allows 2.5),
+    # so they get 65. The idle runs idle_op us from an operating point, or idle us
+    # from zero where ngspice finds none, which outlasts ron_ref's 7 us start at
+    # ss_cold, and then to the next fall of ON, within 1.5 us (2 from zero).
+    variable lengths {idle_op 2 idle 10 recovery 65 loadstep_before 30 loadstep_after 60}
 
     # Turn-ons over which the regulation runs hold VOUT and COMP: the logic's first, and one settled cycle
     variable held_turn_ons 2
+
+    # Truncation-error tolerance of the whole-circuit runs: ngspice's default of 7
+    # ngspice lowers trtol to 1 for a circuit with XSPICE devices (the logic's
+    # bridges and d_cosim) unless xtrtol is set. At 7, as in every block bench, a
+    # held regulation run at ff_cold took 23% fewer time points than at 1, and moved
+    # VOUT by 0.04 mV, COMP by 0.4 mV, the on-time by 0.05 ns and the largest peak
+    # step from 0.348 to 0.353%.
+    variable trtol "set xtrtol=7"
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
     variable offset_v 0.004
@@ -40,7 +49,7 @@ proc loopdeck::core {root folder} {
 }
 
 # Run the model bench's prediction in its own folder; returns a dict of code, comp, cz, vout, il, il_start,
-# duty, vout_on, il_on, il_hold and gap_us
+# duty, vout_on, il_on, il_hold, gap_us and period_us
 # il_start is the inductor current for a run that starts as ON falls, vout_on and il_on
 # are VOUT and IL at a settled cycle's turn-on, and il_hold is the inductor current
 # for a start that holds VOUT over the gap_us before the logic's first turn-on.
@@ -72,7 +81,7 @@ proc loopdeck::read_prediction {path} {
         }
         dict set prediction {*}$line
     }
-    foreach key {code comp cz vout il il_start duty vout_on il_on il_hold gap_us} {
+    foreach key {code comp cz vout il il_start duty vout_on il_on il_hold gap_us period_us} {
         if {![dict exists $prediction $key]} {
             error "loop: the model's prediction has no $key"
         }
@@ -80,7 +89,8 @@ proc loopdeck::read_prediction {path} {
     if {[dict get $prediction comp] < 0.1 || [dict get $prediction comp] > 1.9
             || abs([dict get $prediction vout] - 1.8) > 0.1 || abs([dict get $prediction vout_on] - 1.8) > 0.1
             || [dict get $prediction il] <= 0 || [dict get $prediction il_start] <= 0
-            || [dict get $prediction il_hold] <= [dict get $prediction il_on] || [dict get $prediction gap_us] <= 0} {
+            || [dict get $prediction il_hold] <= [dict get $prediction il_on] || [dict get $prediction gap_us] <= 0
+            || [dict get $prediction period_us] <= 0} {
         error [format "loop: the model's prediction (COMP %s V, VOUT %s V) is no regulated state" \
                    [dict get $prediction comp] [dict get $prediction vout]]
     }
@@ -169,7 +179,7 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
         set length [dict get $loopdeck::lengths $key]
         set stop_us [expr {$length + $margin}]
         set body [circuit $root $core $code 0 {{vdd}} [join [list {*}$holds \
-            ".control" "stop when time > ${length}u" [string trimright "tran 5n ${stop_us}u $start"] \
+            ".control" $loopdeck::trtol "stop when time > ${length}u" [string trimright "tran 5n ${stop_us}u $start"] \
             "delete all" "stop when v(xdut.osc_on) > 0.8" "resume" \
             "delete all" "stop when v(xdut.osc_on) < 0.8" "resume" \
             "delete all" "wrnodev [file tail $idle]" ".endc"] \n] \
@@ -187,6 +197,22 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
         }
         puts "loop: no operating point for the idle ($message), so it starts from zero"
     }
+}
+
+# Length in us of a held run that judges its last count cycles
+# The holds go at the held_turn_ons-th turn-on, gap_us plus a period for each
+# turn-on after the first; the run then goes on for count cycles and one more, so
+# that the first cycle judged starts after the holds went, plus 0.2 us, rounded up
+# to 0.1 us.
+proc loopdeck::held_length {gap_us period_us count} {
+    foreach value [list $gap_us $period_us $count] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "loop: a held run's length needs positive numbers, not '$value'"
+        }
+    }
+    variable held_turn_ons
+    set length [expr {$gap_us + ($held_turn_ons - 1 + $count + 1) * $period_us + 0.2}]
+    return [expr {ceil($length * 10 - 1e-9) / 10.0}]
 }
 
 # The simulation time at which wrnodev wrote a state file, in seconds
@@ -237,6 +263,10 @@ proc loopdeck::run_body {root core code idle folder name vout comp stop_us saves
     set run [list "tran 5n ${stop_us}u uic"]
     set holds {}
     if {$hold > 0} {
+        # The breakpoints on hs_on read it from the saved vectors
+        if {"v(hs_on)" ni $saves} {
+            lappend saves v(hs_on)
+        }
         set holds [list [format "vout_hold out_hold 0 %.6f" $vout] "rout_hold out_hold out 10m" \
                        [format "vcomp_hold comp_hold 0 %.6f" $comp] "rcomp_hold comp_hold comp 10k"]
         set run [list "stop when v(hs_on) > 0.9" [lindex $run 0]]
@@ -254,6 +284,7 @@ proc loopdeck::run_body {root core code idle folder name vout comp stop_us saves
         ".options method=gear" \
         [string trimright ".ic v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
         ".control" \
+        $loopdeck::trtol \
         "save $saves" \
         {*}$run \
         "wrdata [file join $folder $name.txt] $vectors" \

@@ -4,7 +4,7 @@ source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts cycles.tcl]
 
 # Read the model's prediction, and refuse a missing, garbled or unregulated one
-set good "code 13\ncomp 1.402200\ncz 1.402150\nvout 1.794000\nil 0.299000\nil_start 0.262000\nduty 0.661000\nvout_on 1.790000\nil_on 0.262000\nil_hold 0.795000\ngap_us 1.150000\n"
+set good "code 13\ncomp 1.402200\ncz 1.402150\nvout 1.794000\nil 0.299000\nil_start 0.262000\nduty 0.661000\nvout_on 1.790000\nil_on 0.262000\nil_hold 0.795000\ngap_us 1.150000\nperiod_us 1.003500\n"
 case prediction_read {
     set prediction [loopdeck::read_prediction [scratch prediction.txt $good]]
     expr {[dict get $prediction code] == 13 && [near [dict get $prediction comp] 1.4022]
@@ -90,12 +90,12 @@ case hold_two_turn_ons {
           && $opened > $tran && [lindex $lines [expr {$opened + 1}]] eq "alter rcomp_hold = 1e12"
           && [lsearch $lines {stop when time > 2.4u}] > $opened
           && [lsearch $lines {vout_hold out_hold 0 1.790000}] >= 0 && [lsearch $lines {rout_hold out_hold out 10m}] >= 0
-          && [lsearch $lines {vcomp_hold comp_hold 0 0.880000}] >= 0}
+          && [lsearch $lines {vcomp_hold comp_hold 0 0.880000}] >= 0 && [lsearch $lines {save v(out) v(hs_on)}] >= 0}
 }
 case hold_none_by_default {
     set text [loopdeck::run_body /root "" 8 idle.ic /run loop_low 1.854 0.3 65 {v(out)} {v(out)}]
     expr {![string match *hold* $text] && ![string match {*stop when v(hs_on)*} $text]
-          && [regexp -line {^tran 5n 65u uic$} $text]}
+          && [regexp -line {^tran 5n 65u uic$} $text] && [regexp {\n\.control\nset xtrtol=7\n} $text]}
 }
 case_fails hold_garbled {held_body two} {no count}
 case_fails hold_negative {held_body -1} {no count}
@@ -108,3 +108,10 @@ case_fails written_at_missing {loopdeck::written_at [file join $::scratch none.i
 case_fails written_at_garbled {
     loopdeck::written_at [scratch idle_bad.ic "* Recorded at simulation time: soon\n.ic v(out) = 0.003\n"]
 } {does not say}
+
+# Length of a held run: the gap, a period for the second turn-on, the judged cycles and one more
+case held_length_tt {near [loopdeck::held_length 1.12 1.0 20] 23.4}
+case held_length_slow_corner {near [loopdeck::held_length 1.2 1.087 20] 25.4}
+case held_length_compare {near [loopdeck::held_length 1.12 1.0 10] 13.4}
+case_fails held_length_garbled {loopdeck::held_length 1.12 1us 20} {positive numbers}
+case_fails held_length_zero_period {loopdeck::held_length 1.12 0 20} {positive numbers}
