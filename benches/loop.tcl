@@ -1,4 +1,4 @@
-# Closed-loop regulation at 300 mA
+# Closed-loop regulation at 300 mA, and the wrong starts that only a working amplifier corrects
 
 set root [pwd]
 source [file join $root scripts spicerun.tcl]
@@ -9,43 +9,53 @@ lassign [spicerun::inputs] header netlist folder
 fconfigure stdout -buffering line
 
 set mode [lindex $argv 0]
-if {$mode ni {regulation recovery offset}} {
-    error "loop: give regulation, recovery or offset"
+if {$mode ni {regulation offset}} {
+    error "loop: give regulation or offset"
 }
 set cycles_kept 20
 set vout_gate 0.005
 set comp_gate 0.02
 
+# Corners of the wrong starts: those of regulation_after_wrong_start and recovery_drift
+# They run beside the regulation run at those corners, so that their long runs
+# begin with the first closed-loop runs of a sign-off, which starts its runs in
+# the order of the rows, the specification's first. signoff also runs this bench
+# at each corner with VIN = 3.0 V for peak_current_period2, with the same corner
+# name, in a folder named after the corner and the condition (ss_hot_vdd_3.0 is
+# the same run as ss_hot), so the wrong starts run only in the folder named after
+# the corner alone. A row left without its figure fails in signoff.
+set wrong_start_corners {tt ss_hot}
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+set wrong_starts [expr {$mode eq "regulation" && $corner in $wrong_start_corners && [file tail $folder] eq $corner}]
+
 # Choose the starting states
 # The regulation and offset runs start from the model's settled state at the
 # corner, found in this run: VOUT at the model's turn-on value and held there
 # with COMP over the logic's first turn-ons, and the inductor at the current
-# that falls to the model's turn-on current over the held gap. The recovery runs
-# start clearly off the working level, with the inductor at 0.3 A and nothing
-# held, so that only a working amplifier brings them back. FB starts on the
-# divider's share of VOUT in every run.
+# that falls to the model's turn-on current over the held gap. The wrong starts
+# begin clearly off the working level, with the inductor at 0.3 A, Cz's node at
+# COMP and nothing held, so that only a working amplifier brings them back, and
+# print their figures under names of their own. FB starts on the divider's share
+# of VOUT in every run.
 set options {}
-switch -- $mode {
-    regulation - offset {
-        set shift_v [expr {$mode eq "offset" ? $loopdeck::offset_v : 0.0}]
-        if {$shift_v != 0} {
-            puts [format "loop: SNSP raised by %.1f mV, a sense offset of %+.1f mV" [expr {$shift_v * 1e3}] \
-                      [expr {-$shift_v * 1e3}]]
-            dict set options offset_v $shift_v
-        }
-        set prediction [loopdeck::predict $root $folder $shift_v]
-        set code [dict get $prediction code]
-        set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
-                                     vout [dict get $prediction vout_on] il [dict get $prediction il_hold]]]
-        dict set options hold $loopdeck::held_turn_ons
-        dict set options hold_us [expr {[dict get $prediction gap_us] + ($loopdeck::held_turn_ons - 1) * [dict get $prediction period_us]}]
-        set stop_us [loopdeck::held_length [dict get $prediction gap_us] [dict get $prediction period_us] $cycles_kept]
-    }
-    recovery {
-        set code [trim::for_corner $folder loop]
-        set stop_us [dict get $loopdeck::lengths recovery]
-        set starts {high {comp 1.5 vout 1.746} low {comp 0.3 vout 1.854}}
-    }
+set shift_v [expr {$mode eq "offset" ? $loopdeck::offset_v : 0.0}]
+if {$shift_v != 0} {
+    puts [format "loop: SNSP raised by %.1f mV, a sense offset of %+.1f mV" [expr {$shift_v * 1e3}] \
+              [expr {-$shift_v * 1e3}]]
+    dict set options offset_v $shift_v
+}
+set prediction [loopdeck::predict $root $folder $shift_v]
+set code [dict get $prediction code]
+set gap_us [dict get $prediction gap_us]
+set period_us [dict get $prediction period_us]
+set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
+    vout [dict get $prediction vout_on] il [dict get $prediction il_hold] prefix "" \
+    hold $loopdeck::held_turn_ons hold_us [expr {$gap_us + ($loopdeck::held_turn_ons - 1) * $period_us}] \
+    stop_us [loopdeck::held_length $gap_us $period_us $cycles_kept]]]
+if {$wrong_starts} {
+    set recovery_us [dict get $loopdeck::lengths recovery]
+    lappend starts high [dict create comp 1.5 vout 1.746 prefix recovery_ stop_us $recovery_us] \
+                   low [dict create comp 0.3 vout 1.854 prefix recovery_ stop_us $recovery_us]
 }
 
 # Inline the core with a copy of the logic's image in the run folder
@@ -53,25 +63,24 @@ set core [loopdeck::core $root $folder]
 
 # Power the controller up idle, then start every run from that state
 # The runs go side by side, because each takes minutes.
-set idle_options $options
-if {$mode ne "recovery"} {
-    dict set idle_options comp_hold [dict get $prediction comp]
-}
+set idle_options [dict merge $options [dict create comp_hold [dict get $prediction comp]]]
 set idle [loopdeck::idle $root $core $code $folder loop_idle il0=0.3 $idle_options]
 set runs {}
 foreach {name start} $starts {
     set run_options $options
-    if {[dict exists $start cz]} {
-        dict set run_options cz [dict get $start cz]
+    foreach key {cz hold hold_us} {
+        if {[dict exists $start $key]} {
+            dict set run_options $key [dict get $start $key]
+        }
     }
     if {[dict exists $start il]} {
         dict set run_options output [format "il0=%.5f" [dict get $start il]]
     }
     set fb [format "v(fb)=%.5f" [expr {[dict get $start vout] * 808.0 / 1800.0}]]
     puts [format "loop: start %s from COMP %.4f V and VOUT %.4f V, %s us" $name [dict get $start comp] \
-              [dict get $start vout] $stop_us]
+              [dict get $start vout] [dict get $start stop_us]]
     lappend runs [loopdeck::start $root $core $code $idle $folder loop_$name \
-                      [dict get $start vout] [dict get $start comp] $stop_us \
+                      [dict get $start vout] [dict get $start comp] [dict get $start stop_us] \
                       {v(out) v(comp) v(hs_on) v(xdut.osc_on) l.xout.lout#branch} \
                       {v(xdut.osc_on) v(hs_on) l.xout.lout#branch v(out) v(comp)} $fb $run_options]
 }
@@ -88,10 +97,12 @@ if {[llength $failures]} {
 foreach {name start} $starts {
     set data [wave::read [file join $folder loop_$name.txt] {clock gate current vout comp}]
     set xs [dict get $data x]
+    set stop_us [dict get $start stop_us]
+    set prefix [dict get $start prefix]
 
     # A held run is judged only on cycles after its holds were let go
-    if {[dict exists $options hold]} {
-        set held [dict get $options hold]
+    if {[dict exists $start hold]} {
+        set held [dict get $start hold]
         set turn_ons [wave::crossings $xs [dict get $data gate] 0.8 rise]
         set edges [wave::crossings $xs [dict get $data clock] 0.8 rise]
         if {[llength $turn_ons] < $held || [llength $edges] < $cycles_kept + 1} {
@@ -126,10 +137,10 @@ foreach {name start} $starts {
         exit 1
     }
     foreach on_time [dict get $result on_times] {
-        puts [format "on_time_ns = %.2f" [expr {$on_time * 1e9}]]
+        puts [format "${prefix}on_time_ns = %.2f" [expr {$on_time * 1e9}]]
     }
-    puts [format "vout_drift_mv = %.3f" [expr {$vout_drift * 1e3}]]
-    puts [format "comp_v = %.4f" [dict get $result comp]]
-    puts [format "vout_v = %.4f" [dict get $result vout]]
-    puts [format "peak_step_pct = %.3f" [dict get $result peak_step_pct]]
+    puts [format "${prefix}vout_drift_mv = %.3f" [expr {$vout_drift * 1e3}]]
+    puts [format "${prefix}comp_v = %.4f" [dict get $result comp]]
+    puts [format "${prefix}vout_v = %.4f" [dict get $result vout]]
+    puts [format "${prefix}peak_step_pct = %.3f" [dict get $result peak_step_pct]]
 }

@@ -92,7 +92,7 @@ finding below was worked as a concrete case, and the plan was fixed before any c
      - The regulation run starts COMP at mid-range (0.9 V) and the recovery runs at 1.5 V and 0.3 V with VOUT 3% off.
        Every run judges the last 20 cycles only when VOUT and COMP drift by less than 5 mV and 20 mV between their
        two halves, and fails otherwise.
-     - loop, loop_recovery (regulation_after_wrong_start), tests/test_cycles.tcl
+     - loop (its wrong starts at tt and ss_hot, regulation_after_wrong_start), tests/test_cycles.tcl
 
 Review of the first circuit
 ---------------------------

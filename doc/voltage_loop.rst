@@ -107,8 +107,9 @@ Gm, Rz and Ri are the model bench's own figures at the trimmed code. Gm Rz / Ri 
 against 0.49 to 1.38 with the previous amplifier, whose tail came from the constant-gm bias. The core and the pair
 drift from weak towards moderate inversion at the slow corners, which costs about a quarter at ss_cold. Over 30
 mismatch samples at tt (ron_ref_mismatch, code 8) ITAIL stays within -3.5 to +2.7% of its mismatch-free value (sigma
-1.48%). The converter's offset sigma is 0.51 mV on a 72 mV drop, and the string current's own spread (sigma 1.2%) is
-the larger part. The converter's loop has 66 to 75 degrees of phase margin (ron_ref_loop), and ITAIL is within 5% of
+1.48%). The converter's offset sigma is 0.51 mV on a 72 mV drop, which misses the 0.4 mV that the block was asked
+for; the string current's own spread (sigma 1.2%) is the larger part of ITAIL's spread, so the 5% row holds. The
+current limit's mismatch rows, which ILIM's share of that offset bears on, come with the limit. The converter's loop has 66 to 75 degrees of phase margin (ron_ref_loop), and ITAIL is within 5% of
 its final value 11 to 19 us into a 10 us VIN ramp (startup).
 
 The loop gain follows the replica, not your switch, so your high-side switch must be built from the replica's finger
@@ -272,15 +273,21 @@ idle stops at a fall of ON. The idle starts from the operating point that ngspic
 holds ron_ref's ITAIL at its settled value, and runs 2 us for the oscillator; where no operating point is found it
 starts from zero and runs 10 us, which outlasts ron_ref's start of about 7 us at ss_cold. The regulation runs, the
 sense offset run and the model bench's transistor run start from the state that the model predicts at the same corner,
-with the trim code that the model's own trim search chose, while the recovery runs keep their wrong starts (COMP at
-1.5 V with VOUT 3% low, and 0.3 V with VOUT 3% high) and hold nothing. The logic holds the first ON edge after reset, so
-the switch first turns on a whole period into each run. Through that gap and one more cycle, the preset runs hold VOUT
-at the model's value at turn-on through 10 mohm and COMP at the model's value through 10 kohm, with the inductor preset
-so that its fall over the gap ends at the model's turn-on current; at the logic's second turn-on both holds are let go,
-and the run goes on from a settled cycle. Each bench checks that the holds were let go before the first cycle that it
-judges. scripts/loopdeck.tcl holds every run's length in one place, and each bench prints when the run first met its
-drift gates. `tclsh scripts/wholetime.tcl build/signoff/diopcm/spec` adds up the transient stop times of every run
-that simulates the whole controller, and .ci/run prints it.
+with the trim code that the model's own trim search chose, while the wrong starts, which the loop bench runs beside
+the regulation run at tt and ss_hot, keep their presets (COMP at 1.5 V with VOUT 3% low, and 0.3 V with VOUT 3% high)
+and hold nothing. The logic holds the first ON edge after reset, so the switch first turns on a whole period into each
+run. Through that gap and one more cycle, the preset runs hold VOUT at the model's value at turn-on through 10 mohm
+and COMP at the model's value through 10 kohm, with the inductor preset so that its fall over the gap ends at the
+model's turn-on current; at the logic's second turn-on both holds are let go, and the run goes on from a settled
+cycle. Each bench checks that the holds were let go before the first cycle that it judges. Each held run lasts the
+gap, one period, the cycles that it judges and one cycle more, in the corner's own period from the model.
+scripts/loopdeck.tcl holds every run's length in one place, and each bench prints when the run first met its drift
+gates. The whole-circuit runs keep ngspice's default truncation-error tolerance (trtol 7, as every block bench has),
+which ngspice would otherwise lower to 1 because of the logic's XSPICE devices. The regulation deck that `signoff sim
+signoff/diopcm.toml loop --corner ff_cold` wrote at 996bf14, rerun with `set xtrtol=7`, took 23% fewer time points and
+moved VOUT by 0.04 mV, COMP by 0.4 mV and the on-time by 0.05 ns. `tclsh scripts/wholetime.tcl
+build/signoff/diopcm/spec` adds up the transient stop times of every run that simulates the whole controller, and
+.ci/run prints it.
 
 COMP slew
 ---------
@@ -386,11 +393,13 @@ Testbenches
      - After the trim search, the clamp levels with FB at 0.6 and 1.0 V, the current from COMP held at 1.6 V with FB at
        REF, and COMP's rate across 0.4 to 1.6 V with FB stepped 0.1 V each side of REF through 445 kohm and 100 fF,
        COMP loaded by the PWM comparator. It prints both directions and the slower one.
-   * - loop, loop_recovery, loop_offset
+   * - loop, loop_offset
      - The whole controller with the bench stage. Each run prints vout_drift_mv, the change of the mean VOUT from the
-       first to the second half of the last 20 cycles, with its sign. The bench rejects a run whose VOUT drift exceeds
-       5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT drift within 2.5 mV. loop_offset raises
-       SNSP by 4 mV, the sense offset that lifts COMP by about 0.1 V towards its upper clamp.
+       first to the second half of the last 20 cycles, with its sign. At tt and ss_hot the loop bench also runs the
+       two wrong starts beside the regulation run and prints their figures with the prefix recovery_. The bench
+       rejects a run whose VOUT drift exceeds 5 mV or whose COMP drift exceeds 20 mV, and the own rows hold the VOUT
+       drift within 2.5 mV. loop_offset raises SNSP by 4 mV, the sense offset that lifts COMP by about 0.1 V towards
+       its upper clamp.
    * - model
      - The block runs, the real-number model and one short closed-loop transistor run at each corner. It prints
        duty_error_pct, crossover_khz, phase_margin_deg, recovery_us and undershoot_mv, with the model's zero and duty

@@ -224,21 +224,39 @@ wrdata @DATA@ v(on) v(max) v(vsum) v(threshold) v(trip)
 }
 
 # Run the model in Icarus; returns the record's path
-proc model_run {name controls} {
+# Start a model run in the background; returns a handle for model_finish
+proc model_start {name controls} {
     global folder image params_path
     set record [file join $folder $name.txt]
     set arguments [list +params=$params_path +out=$record]
     dict for {key value} $controls {
         lappend arguments +$key=$value
     }
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
-        error "model: the model run $name failed: $output"
+    if {[catch {open [list | vvp -n $image {*}$arguments 2>@1] r} channel]} {
+        error "model: the model run $name did not start: $channel"
+    }
+    return [list $name $record $channel]
+}
+
+# Wait for a model run that model_start began; returns its record
+proc model_finish {run} {
+    lassign $run name record channel
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        error "model: the model run $name failed: $output$message"
     }
     if {[regexp -nocase {fatal|error} $output]} {
         error "model: the model run $name reported: $output"
     }
     return $record
 }
+
+proc model_run {name controls} {
+    return [model_finish [model_start $name $controls]]
+}
+
+# Model runs side by side at most, for the injections and the load step
+set model_jobs 4
 
 # Return the model's controls for a plain run at load_ohm
 proc model_controls {stop_us il vout comp cz args} {
@@ -452,21 +470,37 @@ if {$mode eq "compare"} {
                        hold_us [expr {($gap + ($loopdeck::held_turn_ons - 1) * $period) * 1e6}]]]
 }
 
+# Start the load step from 150 to 300 mA, which runs beside the injections
+set load_step [model_start model_load_step [model_controls 140 0.15 $model_vout $model_comp $model_cz \
+                   load_ohm 12.0 step_us 80 step_load_ohm 6.0]]
+
 # Inject at the divider's top at whole fractions of the switching frequency
 # Every harmonic of the switching ripple then falls on a whole number of
-# periods of the record and drops out of the tone.
+# periods of the record and drops out of the tone. model_jobs runs go side by side.
 set divisors {100 80 64 50 40 32 25 20 16 12 10 8 6 5 4}
+set from 35e-6
+set running {}
+foreach divisor $divisors {
+    set frequency [expr {1.0 / ($period * $divisor)}]
+    set periods [expr {max(4, int(ceil(20e-6 * $frequency)))}]
+    set stop_us [expr {($from + $periods / $frequency) * 1e6 + 0.5}]
+    if {[llength $running] >= $model_jobs} {
+        model_finish [lindex $running 0]
+        set running [lrange $running 1 end]
+    }
+    lappend running [model_start model_inject_$divisor [model_controls $stop_us $model_il $model_vout $model_comp \
+                         $model_cz inject_hz $frequency inject_v 0.01 inject_us 5]]
+}
+foreach run $running {
+    model_finish $run
+}
 set frequencies {}
 set magnitudes {}
 set phases {}
 foreach divisor $divisors {
     set frequency [expr {1.0 / ($period * $divisor)}]
     set periods [expr {max(4, int(ceil(20e-6 * $frequency)))}]
-    set from 35e-6
-    set stop_us [expr {($from + $periods / $frequency) * 1e6 + 0.5}]
-    set record [model_run model_inject_$divisor [model_controls $stop_us $model_il $model_vout $model_comp \
-                    $model_cz inject_hz $frequency inject_v 0.01 inject_us 5]]
-    set data [wave::read $record $model_columns]
+    set data [wave::read [file join $folder model_inject_$divisor.txt] $model_columns]
     lassign [loopfit::gain [dict get $data x] [dict get $data top] [dict get $data vout] $frequency $from $periods] \
         magnitude phase
     puts [format "model: loop gain %.3f at %.2f kHz, phase %.1f degrees" $magnitude [expr {$frequency * 1e-3}] $phase]
@@ -485,9 +519,8 @@ if {[catch {loopfit::crossover $frequencies $magnitudes $phases} found]} {
 lassign $found crossover margin
 set zero [expr {1.0 / (2 * acos(-1) * $rz * $cz)}]
 
-# Step the load from 150 to 300 mA
-set record [model_run model_load_step [model_controls 140 0.15 $model_vout $model_comp $model_cz \
-                load_ohm 12.0 step_us 80 step_load_ohm 6.0]]
+# Step the load from 150 to 300 mA, in the run started beside the injections
+set record [model_finish $load_step]
 set data [wave::read $record $model_columns]
 set step [loadstep::measure [dict get $data x] [dict get $data vout] 80e-6 10e-6 10e-6 0.02]
 set recovery [dict get $step recovery]

@@ -24,10 +24,10 @@ namespace eval loopdeck {
 
     # Truncation-error tolerance of the whole-circuit runs: ngspice's default of 7
     # ngspice lowers trtol to 1 for a circuit with XSPICE devices (the logic's
-    # bridges and d_cosim) unless xtrtol is set. At 7, as in every block bench, a
-    # held regulation run at ff_cold took 23% fewer time points than at 1, and moved
-    # VOUT by 0.04 mV, COMP by 0.4 mV, the on-time by 0.05 ns and the largest peak
-    # step from 0.348 to 0.353%.
+    # bridges and d_cosim) unless xtrtol is set. At 7, as in every block bench, the
+    # held ff_cold regulation deck of 996bf14 took 23% fewer time points than at 1,
+    # and moved VOUT by 0.04 mV, COMP by 0.4 mV, the on-time by 0.05 ns and the
+    # largest peak step from 0.348 to 0.353%.
     variable trtol "set xtrtol=7"
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V

@@ -9,6 +9,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wave.tcl]
+source [file join $root scripts loopdeck.tcl]
 cd $root
 
 set reuse 0
@@ -123,14 +124,17 @@ if {"osc_ramp" in $only} {
 # Closed loop
 if {"loop" in $only} {
     set loop [record [file join [bench signoff/diopcm.toml loop] loop_preset.txt] {clock gate current vout comp}]
+    set end_us [expr {[lindex [dict get [wave::read $loop {clock}] x] end] * 1e6}]
+    set from_us [format %.2f [expr {$end_us - 3}]]
+    set end_us [format %.2f $end_us]
     draw loop "
-    set multiplot layout 3,1 title 'Regulation at 300 mA from COMP at 0.9 V, tt, VIN = 5.0 V (loop)'
+    set multiplot layout 3,1 title 'Regulation at 300 mA from the state that the model predicts, tt, VIN = 5.0 V (loop)'
     set xlabel 'Time (us)'
     set ylabel 'VOUT (V)'
     plot '$loop' every 4 using (\$1*1e6):8 with lines lw 1 title 'VOUT'
     set ylabel 'COMP (V)'
     plot '$loop' every 4 using (\$1*1e6):10 with lines lw 1 title 'COMP'
-    set xrange \[72:75\]
+    set xrange \[$from_us:$end_us\]
     set yrange \[-0.05:0.6\]
     set ylabel 'IL (A), hs\\_on (V)'
     set key top right horizontal
@@ -146,15 +150,17 @@ if {"loadstep" in $only} {
     set load [record [file join $folder loadstep.txt] {vout current comp gate switched}]
     set overlay ""
 
-    # Shift the model's record so that its step, at 80 us in model/model.tcl, lies on the bench's at 40 us
+    # Shift the model's record so that its step, at 80 us in model/model.tcl, lies on the bench's
+    set step_us [dict get $loopdeck::lengths loadstep_before]
+    set shift_us [expr {80 - $step_us}]
     if {$model ne ""} {
         wave::read $model {vout}
-        set overlay ", '[file normalize $model]' using (\$1*1e6-40):2 with lines lw 2 dt 2 title 'VOUT, model'"
+        set overlay ", '[file normalize $model]' using (\$1*1e6-$shift_us):2 with lines lw 2 dt 2 title 'VOUT, model'"
     }
     draw loadstep "
-    set multiplot layout 2,1 title 'Load step from 150 to 300 mA at 40 us, tt, VIN = 5.0 V (loadstep)'
+    set multiplot layout 2,1 title 'Load step from 150 to 300 mA at $step_us us, tt, VIN = 5.0 V (loadstep)'
     set xlabel 'Time (us)'
-    set xrange \[35:100\]
+    set xrange \[[expr {$step_us - 5}]:[expr {$step_us + [dict get $loopdeck::lengths loadstep_after]}]\]
     set ylabel 'VOUT (V)'
     set key bottom right
     plot '$load' every 4 using (\$1*1e6):2 with lines lw 1 title 'VOUT, transistors'$overlay

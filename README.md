@@ -118,16 +118,17 @@ signoff/sense_amp.limits.toml. Only the last line of `signoff run` signs off: SI
 The loop bench powers the controller up idle with the logic in reset, the stage enabled, FB held at REF and COMP held
 at its start, from the operating point that ngspice finds there (or from zero for 10 us where it finds none), and
 starts every run from that state with the inductor, VOUT, FB and COMP preset. The regulation run first runs the model
-bench's block runs and the model at the corner (`tclsh model/model.tcl predict`), which also trim the oscillator at the
-corner's process and passives but at 27 C and VIN = 5.0 V, as production test would, and starts from the model's
+bench's block runs and the model at the corner (`tclsh model/model.tcl predict`), which also trim the oscillator at
+the corner's process and passives but at 27 C and VIN = 5.0 V, as production test would, and starts from the model's
 settled COMP, Cz and VOUT at turn-on, holding VOUT and COMP through the logic's held first period and one more cycle
 and then letting both go. The offset run does the same at ss_hot with a source in series with the Kelvin tap that
-raises SNSP by 4 mV (a sense offset of -4 mV, which lifts COMP by about 0.1 V towards its upper clamp). The recovery
-runs trim first and start COMP at 1.5 V and at 0.3 V with VOUT 3% off, side by side and holding nothing, so that only a
-working amplifier brings them back. Each run is judged over its last 20 cycles, and only if VOUT and COMP moved by
-less than 5 mV and 20 mV from the first half of those cycles to the second. The bench prints the on-time of each of those cycles, COMP,
-VOUT, VOUT's drift and the largest cycle-to-cycle step of the peak inductor current, and also the time from which the
-drift gates were met for good, which is what each run's length is chosen from. Every run's length is set in
+raises SNSP by 4 mV (a sense offset of -4 mV, which lifts COMP by about 0.1 V towards its upper clamp). At tt and
+ss_hot the loop bench also runs two wrong starts beside the regulation run, COMP at 1.5 V and at 0.3 V with VOUT 3%
+off, holding nothing, so that only a working amplifier brings them back, and prints their figures with the prefix
+recovery_. Each run is judged over its last 20 cycles, and only if VOUT and COMP moved by less than 5 mV and 20 mV
+from the first half of those cycles to the second. The bench prints the on-time of each of those cycles, COMP, VOUT,
+VOUT's drift and the largest cycle-to-cycle step of the peak inductor current, and also the time from which the drift
+gates were met for good, which is what each run's length is chosen from. Every run's length is set in
 scripts/loopdeck.tcl, and each ngspice run prints its progress about once a minute and, when it ends, its simulated
 time and its CPU and wall time. doc/voltage_loop.rst gives the loop's estimate.
 
