@@ -474,3 +474,15 @@ in reset at the four corners (with gmin stepping, and source stepping at ss_hot)
 oscillator, then to the next fall of ON, and falls back to the 10 us idle from zero where no operating point is found.
 The start-up branches of bias and ron_ref make the zero-current state no solution, so the operating point cannot be
 the dead one.
+
+Sign-off: the wrong starts began eleven minutes into the run
+------------------------------------------------------------
+
+In the clean-clone CI run of c4c5c7e the spec check took 1567 s and CI 1911 s, although its runs held 9147 CPU-seconds
+of ngspice, about 1150 s on the eight cores. signoff starts its runs in the order of the rows, the specification's
+first, so the eight loop runs took every core first, and the recovery bench, whose row is the project's own, started
+its four 65 us runs only when they had ended, 11 minutes in, and ran alone for the last 8 minutes. The wrong starts now
+run beside the regulation run inside the loop bench at tt and ss_hot, so they begin with the first closed-loop runs.
+signoff also runs the loop bench at each corner with VIN = 3.0 V, with the same corner name (at ss_hot the same run as
+the corner itself), so the bench runs the wrong starts only in the run folder named after the corner alone; a row
+left without its figure fails in signoff.
