@@ -16,7 +16,7 @@ set cycles_kept 20
 set vout_gate 0.005
 set comp_gate 0.02
 
-# Corners of the wrong starts: those of regulation_after_wrong_start and recovery_drift
+# Corners of the wrong starts (scripts/loopdeck.tcl): those of regulation_after_wrong_start and recovery_drift
 # They run beside the regulation run at those corners, so that their long runs
 # begin with the first closed-loop runs of a sign-off, which starts its runs in
 # the order of the rows, the specification's first. signoff also runs this bench
@@ -24,7 +24,7 @@ set comp_gate 0.02
 # name, in a folder named after the corner and the condition (ss_hot_vdd_3.0 is
 # the same run as ss_hot), so the wrong starts run only in the folder named after
 # the corner alone. A row left without its figure fails in signoff.
-set wrong_start_corners {tt ss_hot}
+set wrong_start_corners [dict keys $loopdeck::wrong_start_lengths]
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
 set wrong_starts [expr {$mode eq "regulation" && $corner in $wrong_start_corners && [file tail $folder] eq $corner}]
 
@@ -53,9 +53,9 @@ set starts [list preset [dict create comp [dict get $prediction comp] cz [dict g
     hold $loopdeck::held_turn_ons hold_us [expr {$gap_us + ($loopdeck::held_turn_ons - 1) * $period_us}] \
     stop_us [loopdeck::held_length $gap_us $period_us $cycles_kept]]]
 if {$wrong_starts} {
-    set recovery_us [dict get $loopdeck::lengths recovery]
-    lappend starts high [dict create comp 1.5 vout 1.746 prefix recovery_ stop_us $recovery_us] \
-                   low [dict create comp 0.3 vout 1.854 prefix recovery_ stop_us $recovery_us]
+    set lengths [dict get $loopdeck::wrong_start_lengths $corner]
+    lappend starts high [dict create comp 1.5 vout 1.746 prefix recovery_ stop_us [dict get $lengths high]] \
+                   low [dict create comp 0.3 vout 1.854 prefix recovery_ stop_us [dict get $lengths low]]
 }
 
 # Inline the core with a copy of the logic's image in the run folder

@@ -486,3 +486,12 @@ run beside the regulation run inside the loop bench at tt and ss_hot, so they be
 signoff also runs the loop bench at each corner with VIN = 3.0 V, with the same corner name (at ss_hot the same run as
 the corner itself), so the bench runs the wrong starts only in the run folder named after the corner alone; a row
 left without its figure fails in signoff.
+
+Make targets: the progress of the long runs was never printed
+-------------------------------------------------------------
+
+scripts/follow.tcl, which echoes each bench's log while `make typical`, `make model`, `make model-loop`,
+`make loadstep` and `make disturbance` run, gave glob both -directory and -path, which Tcl refuses, so it stopped at
+its first poll with an error that stood in the targets' logs unnoticed, and the targets ran silent as before. The
+make recipe still took the simulation's exit code, so no target passed or failed because of it. It now globs
+spec/*/*/command.log under the run folder, and tests/test_follow.tcl runs it on a folder with one new and one old log.

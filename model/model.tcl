@@ -79,6 +79,8 @@ xload_ea vin ib_ea model_bias_input
 set supplies [loopdeck::supplies]
 
 # Start the stage's DC runs: high side, low side and both off, 0.05 to 0.5 A
+# Steps of 50 mA: every figure taken from them is a straight-line fit, and each
+# point of the stage with its bias and sense rows took about 0.4 s of CPU.
 proc stage_dc_deck {} {
     global root supplies bias_fixture sense_fixture
     return [join [list ".include \"[file join $root benches stage.spice]\"" $supplies $bias_fixture $sense_fixture {
@@ -101,12 +103,12 @@ xoff hs_low en_off vinp vdrv vdd18 0 sw_off snsp_off snsn_off stage
 iload_off sw_off 0 0.3
 
 .control
-dc iload_high 0.05 0.5 0.025
+dc iload_high 0.05 0.5 0.05
 let drop = v(vinp) - v(sw)
 wrdata model_stage_high.txt drop v(vsum)
-dc iload_low 0.05 0.5 0.025
+dc iload_low 0.05 0.5 0.05
 wrdata model_stage_low.txt v(sw_low)
-dc iload_off 0.05 0.5 0.025
+dc iload_off 0.05 0.5 0.05
 wrdata model_stage_off.txt v(sw_off)
 alter vhs_high dc = 0
 op

@@ -9,7 +9,7 @@ proc follow {folder process {poll_ms 5000} {polls 17280}} {
     set offsets [dict create]
     for {set count 0} {$count < $polls} {incr count} {
         set alive [file exists /proc/$process]
-        foreach log [lsort [glob -nocomplain -directory $folder -path spec/*/*/ command.log]] {
+        foreach log [lsort [glob -nocomplain -directory $folder spec/*/*/command.log]] {
             if {[catch {file mtime $log} changed] || $changed < $started} {
                 continue
             }
@@ -38,9 +38,11 @@ proc follow {folder process {poll_ms 5000} {polls 17280}} {
     }
 }
 
-if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]]} {
-    puts stderr "follow: give the run folder and the process id of signoff"
-    exit 2
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]]} {
+        puts stderr "follow: give the run folder and the process id of signoff"
+        exit 2
+    }
+    puts "follow: bench logs under [lindex $argv 0]"
+    follow {*}$argv
 }
-puts "follow: bench logs under [lindex $argv 0]"
-follow {*}$argv

@@ -11,13 +11,17 @@ namespace eval loopdeck {
     # (held_length), in the corner's own periods: at ss_hot the oscillator, trimmed
     # at 27 C, runs at about 0.92 MHz, and a fixed 24 us left the first judged cycle
     # inside the hold. At tt they met the drift gates over the first 20 cycles after
-    # the holds went. The recovery runs start off their answer on purpose. In the
-    # runs of 2b5af7c the low start at ss_hot drifted 2.68 mV over the 20 cycles that
-    # end at 60 us and 1.71 mV over those that end at 65 (recovery_drift allows 2.5),
-    # so they get 65. The idle runs idle_op us from an operating point, or idle us
+    # the holds went. The idle runs idle_op us from an operating point, or idle us
     # from zero where ngspice finds none, which outlasts ron_ref's 7 us start at
     # ss_cold, and then to the next fall of ON, within 1.5 us (2 from zero).
-    variable lengths {idle_op 2 idle 10 recovery 65 loadstep_before 30 loadstep_after 60}
+    variable lengths {idle_op 2 idle 10 loadstep_before 30 loadstep_after 60}
+
+    # Lengths in us of the wrong starts, which start off their answer on purpose
+    # Over the 20 cycles that end at 58 us, the runs of the clean-clone CI run of
+    # ecd947c drifted -1.34 mV (tt, high), 0.54 mV (tt, low) and -1.68 mV (ss_hot,
+    # high); the low start at ss_hot drifted 3.37 mV at 58, 2.66 at 60 and 1.65 at
+    # 65 us, against the 2.5 mV of recovery_drift.
+    variable wrong_start_lengths {tt {high 58 low 58} ss_hot {high 58 low 65}}
 
     # Turn-ons over which the regulation runs hold VOUT and COMP: the logic's first, and one settled cycle
     variable held_turn_ons 2
