@@ -495,3 +495,13 @@ scripts/follow.tcl, which echoes each bench's log while `make typical`, `make mo
 its first poll with an error that stood in the targets' logs unnoticed, and the targets ran silent as before. The
 make recipe still took the simulation's exit code, so no target passed or failed because of it. It now globs
 spec/*/*/command.log under the run folder, and tests/test_follow.tcl runs it on a folder with one new and one old log.
+
+Bench stage: the supply disturbance at ff_cold
+----------------------------------------------
+
+At the review of the built specification, the bench stage stopped ngspice with "timestep too small" at its low-side
+gate (xstage.lg) about 30 us into a VIN dip from 5.5 to 4.5 V at ff_cold. The stop was not reproduced here: `make
+disturbance` on 0594b86, with the held start, ran through the whole 62 us with VOUT moving by -61.8 mV and +87.8 mV and
+ending at 1.8007 V, and an earlier run of the same bench, whose commit was not recorded, had also run through. Since the
+review the stage's NANDs gained 5 fF on their stacked node and the stage stays enabled from the idle; which change
+removed the stop, if either did, is not known, because the failing deck was not kept.

@@ -124,7 +124,7 @@ if {"osc_ramp" in $only} {
 # Closed loop
 if {"loop" in $only} {
     set loop [record [file join [bench signoff/diopcm.toml loop] loop_preset.txt] {clock gate current vout comp}]
-    set end_us [expr {[lindex [dict get [wave::read $loop {clock}] x] end] * 1e6}]
+    set end_us [expr {[lindex [dict get [wave::read $loop {clock gate current vout comp}] x] end] * 1e6}]
     set from_us [format %.2f [expr {$end_us - 3}]]
     set end_us [format %.2f $end_us]
     draw loop "
