@@ -29,8 +29,9 @@ set run [loopdeck::start $root $core $code $idle $folder disturbance $vout [dict
              {v(out) v(comp) v(vinp) v(xstage.lg) l.xout.lout#branch} \
              {v(out) v(comp) v(vinp) v(xstage.lg) l.xout.lout#branch} \
              [format "v(fb)=%.5f" [expr {$vout * 808.0 / 1800.0}]] \
-             [list cz [dict get $prediction cz] supply $supply output [format "il0=%.5f" [dict get $prediction il_hold]] \
-                  hold $loopdeck::held_turn_ons hold_us [expr {[dict get $prediction gap_us] + ($loopdeck::held_turn_ons - 1) * [dict get $prediction period_us]}]]]
+             [dict merge [dict create cz [dict get $prediction cz] supply $supply \
+                              output [format "il0=%.5f" [dict get $prediction il_hold]]] \
+                  [loopdeck::hold_options [dict get $prediction gap_us] [dict get $prediction period_us]]]]
 spicerun::finish $run
 
 # Report VOUT's excursions during the dip and after it

@@ -48,10 +48,9 @@ set prediction [loopdeck::predict $root $folder $shift_v]
 set code [dict get $prediction code]
 set gap_us [dict get $prediction gap_us]
 set period_us [dict get $prediction period_us]
-set starts [list preset [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
+set starts [list preset [dict merge [dict create comp [dict get $prediction comp] cz [dict get $prediction cz] \
     vout [dict get $prediction vout_on] il [dict get $prediction il_hold] prefix "" \
-    hold $loopdeck::held_turn_ons hold_us [expr {$gap_us + ($loopdeck::held_turn_ons - 1) * $period_us}] \
-    stop_us [loopdeck::held_length $gap_us $period_us $cycles_kept]]]
+    stop_us [loopdeck::held_length $gap_us $period_us $cycles_kept]] [loopdeck::hold_options $gap_us $period_us]]]
 if {$wrong_starts} {
     set lengths [dict get $loopdeck::wrong_start_lengths $corner]
     lappend starts high [dict create comp 1.5 vout 1.746 prefix recovery_ stop_us [dict get $lengths high]] \
@@ -102,14 +101,7 @@ foreach {name start} $starts {
 
     # A held run is judged only on cycles after its holds were let go
     if {[dict exists $start hold]} {
-        set held [dict get $start hold]
-        set turn_ons [wave::crossings $xs [dict get $data gate] 0.8 rise]
-        set edges [wave::crossings $xs [dict get $data clock] 0.8 rise]
-        if {[llength $turn_ons] < $held || [llength $edges] < $cycles_kept + 1} {
-            error "loop: start $name has [llength $turn_ons] turn-ons and [llength $edges] cycles"
-        }
-        set opened [lindex $turn_ons [expr {$held - 1}]]
-        set first [lindex $edges end-$cycles_kept]
+        lassign [loopdeck::released $xs [dict get $data gate] [dict get $data clock] 0.8 $cycles_kept] opened first
         puts [format "loop: start %s let go of VOUT and COMP at %.2f us, and is judged from %.2f us" \
                   $name [expr {$opened * 1e6}] [expr {$first * 1e6}]]
         if {$opened > $first} {

@@ -468,8 +468,8 @@ if {$mode eq "compare"} {
                   {v(xdut.osc_on) v(sw) v(hs_on) l.xout.lout#branch v(out) v(comp)} \
                   {v(xdut.osc_on) v(sw) l.xout.lout#branch v(out) v(comp) v(hs_on)} \
                   [format "v(fb)=%.5f" [expr {$model_vout_on * 808.0 / 1800.0}]] \
-                  [list cz $model_cz output [format "il0=%.5f" $model_il_hold] hold $loopdeck::held_turn_ons \
-                       hold_us [expr {($gap + ($loopdeck::held_turn_ons - 1) * $period) * 1e6}]]]
+                  [dict merge [dict create cz $model_cz output [format "il0=%.5f" $model_il_hold]] \
+                       [loopdeck::hold_options [expr {$gap * 1e6}] [expr {$period * 1e6}]]]]
 }
 
 # Start the load step from 150 to 300 mA, which runs beside the injections
@@ -479,12 +479,14 @@ set load_step [model_start model_load_step [model_controls 140 0.15 $model_vout 
 # Inject at the divider's top at whole fractions of the switching frequency
 # Every harmonic of the switching ripple then falls on a whole number of
 # periods of the record and drops out of the tone. model_jobs runs go side by side.
-set divisors {100 80 64 50 40 32 25 20 16 12 10 8 6 5 4}
 set from 35e-6
-set running {}
-foreach divisor $divisors {
+set injections {}
+foreach divisor {100 80 64 50 40 32 25 20 16 12 10 8 6 5 4} {
     set frequency [expr {1.0 / ($period * $divisor)}]
-    set periods [expr {max(4, int(ceil(20e-6 * $frequency)))}]
+    lappend injections $divisor $frequency [expr {max(4, int(ceil(20e-6 * $frequency)))}]
+}
+set running {}
+foreach {divisor frequency periods} $injections {
     set stop_us [expr {($from + $periods / $frequency) * 1e6 + 0.5}]
     if {[llength $running] >= $model_jobs} {
         model_finish [lindex $running 0]
@@ -499,9 +501,7 @@ foreach run $running {
 set frequencies {}
 set magnitudes {}
 set phases {}
-foreach divisor $divisors {
-    set frequency [expr {1.0 / ($period * $divisor)}]
-    set periods [expr {max(4, int(ceil(20e-6 * $frequency)))}]
+foreach {divisor frequency periods} $injections {
     set data [wave::read [file join $folder model_inject_$divisor.txt] $model_columns]
     lassign [loopfit::gain [dict get $data x] [dict get $data top] [dict get $data vout] $frequency $from $periods] \
         magnitude phase
@@ -542,13 +542,8 @@ if {$mode eq "compare"} {
 
     # Judge only cycles after the holds were let go
     set record [wave::read [file join $folder model_loop.txt] {on sw il vout comp gate}]
-    set turn_ons [wave::crossings [dict get $record x] [dict get $record gate] [expr {$vdd18 / 2.0}] rise]
-    set edges [wave::crossings [dict get $record x] [dict get $record on] [expr {$vdd18 / 2.0}] rise]
-    if {[llength $turn_ons] < $loopdeck::held_turn_ons || [llength $edges] < $cycles_kept + 1} {
-        error "model: the transistor run has [llength $turn_ons] turn-ons and [llength $edges] cycles"
-    }
-    set opened [lindex $turn_ons [expr {$loopdeck::held_turn_ons - 1}]]
-    set first [lindex $edges end-$cycles_kept]
+    lassign [loopdeck::released [dict get $record x] [dict get $record gate] [dict get $record on] \
+                 [expr {$vdd18 / 2.0}] $cycles_kept] opened first
     puts [format "model: the transistor run let go of VOUT and COMP at %.2f us, and is judged from %.2f us" \
               [expr {$opened * 1e6}] [expr {$first * 1e6}]]
     if {$opened > $first} {

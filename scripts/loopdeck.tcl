@@ -3,6 +3,7 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 namespace eval loopdeck {
     # Whole-circuit run lengths in us, for every closed-loop bench
     # Each run is judged over its last 20 cycles (10 for the model's compare). The
@@ -217,6 +218,26 @@ proc loopdeck::held_length {gap_us period_us count} {
     variable held_turn_ons
     set length [expr {$gap_us + ($held_turn_ons - 1 + $count + 1) * $period_us + 0.2}]
     return [expr {ceil($length * 10 - 1e-9) / 10.0}]
+}
+
+# Options for start that hold a run over held_turn_ons turn-ons, from the gap to the first and the period
+proc loopdeck::hold_options {gap_us period_us} {
+    variable held_turn_ons
+    return [dict create hold $held_turn_ons hold_us [expr {$gap_us + ($held_turn_ons - 1) * $period_us}]]
+}
+
+# When a held run let go, and the first of the last count cycles that it is judged on
+# gate rises at each turn-on and clock at each cycle start; returns a list of the
+# held_turn_ons-th turn-on and that first cycle start, and fails if the record has
+# too few of either. A run is judged fairly only if the first is not earlier.
+proc loopdeck::released {xs gate clock threshold count} {
+    variable held_turn_ons
+    set turn_ons [wave::crossings $xs $gate $threshold rise]
+    set edges [wave::crossings $xs $clock $threshold rise]
+    if {[llength $turn_ons] < $held_turn_ons || [llength $edges] < $count + 1} {
+        error "loop: the run has [llength $turn_ons] turn-ons and [llength $edges] cycles"
+    }
+    return [list [lindex $turn_ons [expr {$held_turn_ons - 1}]] [lindex $edges end-$count]]
 }
 
 # The simulation time at which wrnodev wrote a state file, in seconds

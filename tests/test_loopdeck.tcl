@@ -115,3 +115,37 @@ case held_length_slow_corner {near [loopdeck::held_length 1.2 1.087 20] 25.4}
 case held_length_compare {near [loopdeck::held_length 1.12 1.0 10] 13.4}
 case_fails held_length_garbled {loopdeck::held_length 1.12 1us 20} {positive numbers}
 case_fails held_length_zero_period {loopdeck::held_length 1.12 0 20} {positive numbers}
+
+# Hold options: the held turn-ons and the time of the last of them, a period after the first per turn-on
+case hold_options_time {
+    set options [loopdeck::hold_options 1.12 1.0035]
+    expr {[dict get $options hold] == $loopdeck::held_turn_ons
+          && [near [dict get $options hold_us] [expr {1.12 + ($loopdeck::held_turn_ons - 1) * 1.0035}]]}
+}
+
+# Find the turn-on at which a held run let go and the first judged cycle start
+# Cycles start at 0.2 + k us and the gate turns on 0.1 us later from the second cycle on.
+proc held_record {cycles} {
+    set xs {}
+    set gate {}
+    set clock {}
+    for {set index 0} {$index <= $cycles * 100} {incr index} {
+        set x [expr {$index * 1e-8}]
+        set phase [expr {fmod($x * 1e6 + 0.8, 1.0)}]
+        lappend xs $x
+        lappend clock [expr {$phase < 0.5 ? 1.8 : 0.0}]
+        lappend gate [expr {$x > 1.0e-6 && $phase >= 0.1 && $phase < 0.45 ? 1.8 : 0.0}]
+    }
+    return [list $xs $gate $clock]
+}
+lassign [held_record 25] xs gate clock
+case released_turn_on_and_first {
+    lassign [loopdeck::released $xs $gate $clock 0.9 20] opened first
+    expr {abs($opened - (0.3 + $loopdeck::held_turn_ons) * 1e-6) < 2e-8 && abs($first - 4.2e-6) < 2e-8}
+}
+case released_gate_not_clock {
+    lassign [loopdeck::released $xs $gate $clock 0.9 20] opened
+    lassign [loopdeck::released $xs $clock $gate 0.9 20] swapped
+    expr {$opened > $swapped}
+}
+case_fails released_too_short {loopdeck::released $xs $gate $clock 0.9 30} {turn-ons and}
