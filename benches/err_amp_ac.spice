@@ -2,7 +2,7 @@
 VIN vin 0 {vdd}
 
 * Bias each amplifier from its own bias cell and switch replica
-XBIAS1 vin 0 vin vin vin vin ib1 rr1 bias
+XBIAS1 vin 0 vin vin vin vin ib1 rr1 vin bias
 XRR1 vin 0 rr1 trim0 trim1 trim2 trim3 itail1 ilim1 ron_ref
 
 * Tie trim code 8, the nominal code at tt, in place of a trim search

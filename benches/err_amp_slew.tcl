@@ -18,7 +18,7 @@ rreference ref_source ref 1k
 }
 proc amplifier {name fb comp} {
     string map [list @N@ $name @FB@ $fb @COMP@ $comp] {
-xbias_@N@ vin 0 vin vin vin ib_cmp_@N@ ib_@N@ ib_rr_@N@ bias
+xbias_@N@ vin 0 vin vin vin ib_cmp_@N@ ib_@N@ ib_rr_@N@ vin bias
 xrr_@N@ vin 0 ib_rr_@N@ trim0 trim1 trim2 trim3 itail_@N@ ilim_@N@ ron_ref
 xlim_@N@ ilim_@N@ ilim_@N@ vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xamp_@N@ vin 0 ib_@N@ itail_@N@ @FB@ ref @COMP@ err_amp

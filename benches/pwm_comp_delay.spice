@@ -1,7 +1,7 @@
 * pwm_comp delay at 10 mV overdrive
 VIN vin 0 {vdd}
 VDD18 vdd18 0 {vdd18}
-XBIAS vin 0 vin vin vin ib vin vin bias
+XBIAS vin 0 vin vin vin ib vin vin vin bias
 
 * Supply the comparator through its own ammeter
 VSUP vin vin_cmp 0

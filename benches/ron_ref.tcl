@@ -10,7 +10,7 @@ set code [trim::for_corner $folder ron_ref]
 # Start from a VIN ramp, since the replica biases itself, and read the last 10 us
 # Load both outputs with the error amplifier's tail diode, each through an ammeter
 set body [join [list [trim::supplies] [trim::ties $code] {
-xbias vin 0 vin vin vin vin vin ib_rr bias
+xbias vin 0 vin vin vin vin vin ib_rr vin bias
 vmeter vin vin_replica 0
 xrr vin_replica 0 ib_rr trim0 trim1 trim2 trim3 itail ilim ron_ref
 .subckt tail_diode vin ib

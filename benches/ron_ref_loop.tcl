@@ -22,7 +22,7 @@ vlogic vdd18_source 0 {vdd18}
 rlogic vdd18_source vdd18 10
 
 * Bias, and the replica with the probe between X and the follower's gate
-xbias vin 0 vin vin vin vin vin ib_rr bias
+xbias vin 0 vin vin vin vin vin ib_rr vin bias
 @TIES@
 xrr vin 0 ib_rr trim0 trim1 trim2 trim3 itail ilim x x_gate ron_ref_open
 xtail itail itail vin vin sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0

@@ -1,6 +1,6 @@
 * ron_ref tail current over mismatch
 VIN vin 0 {vdd}
-XBIAS vin 0 vin vin vin vin vin ib_rr bias
+XBIAS vin 0 vin vin vin vin vin ib_rr vin bias
 XRR vin 0 ib_rr trim0 trim1 trim2 trim3 itail ilim ron_ref
 
 * Code 8, nominal at tt, tied as fuses would tie it

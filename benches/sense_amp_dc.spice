@@ -4,7 +4,7 @@ XSENSE vin 0 snsp snsn ib vsns vsnr sense_amp
 
 * Bias from the bias block's own schematic, which this configuration does not list
 .include ../build/xschem/bias.spice
-XBIAS vin 0 ib vin vin vin vin vin bias
+XBIAS vin 0 ib vin vin vin vin vin vin bias
 
 * Kelvin tap and the 1:1000 sense row, swept below VIN
 VIN vin 0 {vdd}

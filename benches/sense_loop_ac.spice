@@ -1,7 +1,7 @@
 * sense_amp local loop gain
 
 * Bias block and the sense amplifier, opened between D2 and the sink's gate
-XBIAS vin 0 ib_sa vin ib_sum vin vin vin bias
+XBIAS vin 0 ib_sa vin ib_sum vin vin vin vin bias
 XSENSE vin 0 snsp snsn ib_sa vsns vsnr d2 g3 sense_amp_open
 
 * Kelvin tap and the sense row

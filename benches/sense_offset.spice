@@ -1,7 +1,7 @@
 * sense_amp DC transfer under mismatch
 
 * Bias block and the sense amplifier's schematic
-XBIAS vin 0 ib_sa vin ib_sum vin vin vin bias
+XBIAS vin 0 ib_sa vin ib_sum vin vin vin vin bias
 XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp_schematic
 
 * Kelvin tap and the 1:1000 sense row, swept below VIN

@@ -1,7 +1,7 @@
 * sense_amp step response
 
 * Bias block and the sense amplifier
-XBIAS vin 0 ib_sa vin ib_sum vin vin vin bias
+XBIAS vin 0 ib_sa vin ib_sum vin vin vin vin bias
 XSENSE vin 0 snsp snsn ib_sa vsns vsnr sense_amp
 
 * Kelvin tap with a series offset source, zero in the nominal run

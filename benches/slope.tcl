@@ -17,7 +17,7 @@ set body [string map [list @SUPPLIES@ [trim::supplies] @TIES@ [trim::ties $code]
 @SUPPLIES@
 
 * Bias, with the error amplifier's input as a diode load
-xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea vin bias
+xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea vin vin bias
 xload_ea ib_ea ib_ea vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 
 * Trimmed oscillator, its logic outputs loaded as standard-cell pins

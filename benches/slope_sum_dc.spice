@@ -1,7 +1,7 @@
 * slope_sum DC transfer
 VIN vin 0 {vdd}
 VDD18 vdd18 0 {vdd18}
-XBIAS vin 0 vin vin ib_sum ib_cmp vin vin bias
+XBIAS vin 0 vin vin ib_sum ib_cmp vin vin vin bias
 
 * Supply the summer through its own ammeter
 VSUP vin vin_sum 0

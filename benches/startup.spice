@@ -10,13 +10,14 @@ vreference ref_source 0 pwl(0 {restart*0.808} 2u 0.808 60u 0.808)
 rreference ref_source ref 1k
 
 * Bias cell with a current meter on each output
-xbias vin 0 sa_m osc_m sum_m cmp_m ea_m rr_m bias
+xbias vin 0 sa_m osc_m sum_m cmp_m ea_m rr_m ss_m bias
 vmeter_sa sa sa_m 0
 vmeter_osc osc_ib osc_m 0
 vmeter_sum sum sum_m 0
 vmeter_cmp cmp cmp_m 0
 vmeter_ea ea ea_m 0
 vmeter_rr rr rr_m 0
+vmeter_ss ss ss_m 0
 
 * Block inputs not in this bench, each a diode-connected PMOS from VIN
 .subckt block_input vin ib
@@ -26,6 +27,7 @@ xsa vin sa block_input
 xsum vin sum block_input
 xcmp vin cmp block_input
 xea vin ea block_input
+xss vin ss block_input
 
 * Switch replica, ITAIL metered into the error amplifier's tail diode
 xrr vin 0 rr trim0 trim1 trim2 trim3 tail_m ilim ron_ref
@@ -49,11 +51,11 @@ cmax max 0 20f
 * Second run starts with VIN up and C1 charged to VIN
 .ic v(ramp)={restart*vdd}
 
-.save i(vmeter_sa) i(vmeter_osc) i(vmeter_sum) i(vmeter_cmp) i(vmeter_ea) v(xosc.fb) v(on) v(ramp) i(vmeter_rr) i(vmeter_tail)
+.save i(vmeter_sa) i(vmeter_osc) i(vmeter_sum) i(vmeter_cmp) i(vmeter_ea) v(xosc.fb) v(on) v(ramp) i(vmeter_rr) i(vmeter_tail) i(vmeter_ss)
 
 .control
 tran 5n 40u
-wrdata startup_ramp.dat i(vmeter_sa) i(vmeter_osc) i(vmeter_sum) i(vmeter_cmp) i(vmeter_ea) v(xosc.fb) v(on) v(ramp) i(vmeter_rr) i(vmeter_tail)
+wrdata startup_ramp.dat i(vmeter_sa) i(vmeter_osc) i(vmeter_sum) i(vmeter_cmp) i(vmeter_ea) v(xosc.fb) v(on) v(ramp) i(vmeter_rr) i(vmeter_tail) i(vmeter_ss)
 alterparam restart=1
 reset
 tran 5n 15u

@@ -43,13 +43,13 @@ set level [expr {$env(SIGNOFF_VDD18) / 2.0}]
 
 # Read the VIN ramp run
 puts "startup: reading the VIN ramp run"
-set names {sa osc sum cmp ea fb on ramp rr itail}
+set names {sa osc sum cmp ea fb on ramp rr itail ss}
 set ramp [wave::read [file join $folder startup_ramp.dat] $names]
 set xs [dict get $ramp x]
 
 # Time until every bias output, IREF and ITAIL is within 5%
 set ready 0.0
-foreach name {sa osc sum cmp ea fb rr itail} {
+foreach name {sa osc sum cmp ea fb rr itail ss} {
     set time [ready_time $xs [dict get $ramp $name] 0.05 0.5e-6 0.1e-6]
     puts [format "startup: %s ready at %.2f us" $name [expr {$time * 1e6}]]
     set ready [expr {max($ready, $time)}]

@@ -58,7 +58,7 @@ set bias_fixture {
 .subckt model_bias_input vin ib
 xdiode ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 .ends
-xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea ib_rr bias
+xbias vin 0 ib_sa ib_osc ib_sum ib_cmp ib_ea ib_rr vin bias
 }
 
 # Sense path from the stage's rows to VSUM, ramp held near UL and VSUM loaded by the comparator

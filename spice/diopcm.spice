@@ -11,13 +11,16 @@
 .subckt diopcm VIN GND VDD18 SNSP SNSN REF FB TRIM0 TRIM1 TRIM2 TRIM3 CLK RST_N HS_ON COMP
 
 * Analog blocks
-xbias VIN GND ib_sa ib_osc ib_sum ib_cmp ib_ea ib_rr bias
+xbias VIN GND ib_sa ib_osc ib_sum ib_cmp ib_ea ib_rr ib_ss bias
 xsense VIN GND SNSP SNSN ib_sa vsns vsnr sense_amp
 xosc VIN GND VDD18 ib_osc REF TRIM0 TRIM1 TRIM2 TRIM3 vramp osc_on osc_max osc
 xsum VIN GND ib_sum vsns vsnr vramp vsum slope_sum
 xcmp VIN GND VDD18 ib_cmp vsum COMP cmp_trip pwm_comp
 xrr VIN GND ib_rr TRIM0 TRIM1 TRIM2 TRIM3 itail ilim ron_ref
 xea VIN GND ib_ea itail FB REF COMP err_amp
+
+* The soft-start's bias input, until the block is in, is a diode of its kind
+xss_load ib_ss ib_ss VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 
 * ILIM has no comparator yet, so a diode of the kind that will take it loads it
 xilim_load ilim ilim VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=IB_SUM}
 C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=IB_CMP}
 C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=IB_EA}
 C {devices/iopin.sym} -200 -120 0 0 {name=p8 lab=IB_RR}
+C {devices/iopin.sym} -200 -80 0 0 {name=p9 lab=IB_SS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP1 L=8 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=NB}
@@ -107,3 +108,9 @@ C {devices/lab_pin.sym} 1840 230 0 1 {name=l61 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l62 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1840 200 0 1 {name=l63 sig_type=std_logic lab=GND}
 T {5 uA sink, matches MN1} 1860 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 200 0 0 {name=MO7 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l64 sig_type=std_logic lab=IB_SS}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l65 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l66 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2100 200 0 1 {name=l67 sig_type=std_logic lab=GND}
+T {5 uA sink, matches MN1} 2120 130 0 0 0.2 0.2 {}
