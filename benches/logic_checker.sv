@@ -13,7 +13,8 @@ module pwm_logic_checker #(
     input logic osc_on,
     input logic osc_max,
     input logic cmp_trip,
-    input logic hs_on
+    input logic hs_on,
+    input logic run
 );
 
     localparam realtime STEP = 0.05;
@@ -32,6 +33,9 @@ module pwm_logic_checker #(
     int set_at_limit = 0;
     int slow_spells = 0;
     int recoveries = 0;
+    int run_rises = 0;
+    int run_falls = 0;
+    int run_resets = 0;
 
     // Reference state, kept from the inputs alone
     logic    expected = 1'bx;
@@ -41,6 +45,7 @@ module pwm_logic_checker #(
     realtime set_time = -1.0e9;
     bit      period_started = 1'b0;
     int      period_edges = 0;
+    logic    run_expected = 1'bx;
 
     // Clock watch state
     realtime last_rise = -1.0;
@@ -77,6 +82,9 @@ module pwm_logic_checker #(
             expected = 1'b0;
             blanking = 1'b0;
             period_started = 1'b0;
+            if (run_expected === 1'b1)
+                run_resets++;
+            run_expected = 1'b0;
         end
 
     // Catch a reset that is held from time zero, which gives no edge
@@ -85,6 +93,7 @@ module pwm_logic_checker #(
         if (rst_n === 1'b0) begin
             armed = 1'b1;
             expected = 1'b0;
+            run_expected = 1'b0;
         end
     end
 
@@ -138,6 +147,17 @@ module pwm_logic_checker #(
             if (resuming && osc_max !== 1'b1) begin
                 resume_edges++;
                 fork check_resume(resume_edges); join_none
+            end
+
+            // Release the soft-start on every set edge that clk times, even one osc_max masks
+            if (whole && edges >= CLOCK_EDGES) begin
+                if (run_expected !== 1'b1)
+                    run_rises++;
+                run_expected = 1'b1;
+            end else begin
+                if (run_expected === 1'b1)
+                    run_falls++;
+                run_expected = 1'b0;
             end
         end
 
@@ -257,6 +277,26 @@ module pwm_logic_checker #(
             wrong = 1'b0;
         end
 
+    // Follow the soft-start release the same way
+    realtime run_wrong_since = 0.0;
+    bit      run_wrong = 1'b0;
+    bit      run_reported = 1'b0;
+
+    always #(STEP)
+        if (armed && run !== run_expected) begin
+            if (!run_wrong) begin
+                run_wrong = 1'b1;
+                run_reported = 1'b0;
+                run_wrong_since = $realtime;
+            end else if (!run_reported && $realtime - run_wrong_since >= SETTLE) begin
+                run_reported = 1'b1;
+                fail("run follows the reference", $sformatf("run is %b from %0.3f ns, the reference is %b",
+                    run, run_wrong_since, run_expected));
+            end
+        end else begin
+            run_wrong = 1'b0;
+        end
+
     // Fail the checks that a converter's own cycles must exercise
     // A regulating loop never resets mid-cycle or trips on the set edge, so those
     // checks are left to the directed stimulus.
@@ -265,6 +305,7 @@ module pwm_logic_checker #(
             fail("reset", "rst_n was never asserted, so nothing was compared");
         if (set_edges == 0) fail("set edge", "never exercised");
         if (trips_after_blanking == 0) fail("trip after blanking", "never exercised");
+        if (run_rises == 0) fail("run rises with switching", "never exercised");
         $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d clamps",
             set_edges, blank_ignored, trips_after_blanking, clamps);
         $display("logic: %0d edges held after reset, %0d after too few clk edges", first_periods, held_edges);
@@ -288,6 +329,9 @@ module pwm_logic_checker #(
         if (set_at_limit == 0) fail("set after exactly enough clk edges", "never exercised");
         if (slow_spells == 0) fail("at most one maximum-duty cycle out of range", "never exercised");
         if (recoveries == 0) fail("resume after one whole period", "never exercised");
+        if (run_rises == 0) fail("run rises with switching", "never exercised");
+        if (run_falls == 0) fail("run falls once clk is lost", "never exercised");
+        if (run_resets == 0) fail("run falls in reset", "never exercised");
         $display("logic: %0d set edges, %0d trips ignored in blanking, %0d trips after blanking, %0d with the set edge",
             set_edges, blank_ignored, trips_after_blanking, coincident_trips);
         $display("logic: %0d clamps, %0d clamps in blanking, %0d resets mid-cycle",
@@ -296,6 +340,8 @@ module pwm_logic_checker #(
             first_periods, held_edges, held_at_limit);
         $display("logic: %0d set at exactly %0d clk edges, %0d times out of range, %0d recoveries",
             set_at_limit, CLOCK_EDGES, slow_spells, recoveries);
+        $display("logic: run rose %0d times, fell %0d times without clk and %0d times in reset",
+            run_rises, run_falls, run_resets);
         $display("failures = %0d", failures);
     endtask
 

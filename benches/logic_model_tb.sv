@@ -7,7 +7,8 @@ module logic_model_tb;
 
     pwm_logic_checker checks (
         .clk(model.clk), .rst_n(model.rst_n), .osc_on(model.osc_on), .osc_max(model.osc_max),
-        .cmp_trip(model.cmp_trip), .hs_on(model.hs_on)
+        .cmp_trip(model.cmp_trip), .hs_on(model.hs_on),
+        .run(model.logic_core.run)
     );
 
     // Check the converter's cycles from a start away from regulation

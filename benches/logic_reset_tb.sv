@@ -16,6 +16,7 @@ module logic_reset_tb;
     logic [STARTS-1:0] osc_max = '0;
     logic [STARTS-1:0] cmp_trip = '0;
     logic [STARTS-1:0] hs_on;
+    logic [STARTS-1:0] run;
 
     string names [STARTS] = '{"idle", "running", "unknown inputs", "late reset", "clk stopped at release",
         "clk unknown at release"};
@@ -44,7 +45,8 @@ module logic_reset_tb;
             .osc_on(osc_on[start]),
             .osc_max(osc_max[start]),
             .cmp_trip(cmp_trip[start]),
-            .hs_on(hs_on[start])
+            .hs_on(hs_on[start]),
+            .run(run[start])
         );
     end
 
@@ -113,15 +115,17 @@ module logic_reset_tb;
     end
 
     // Look at every output from its reset on
+    // Each output is tested alone, because Icarus reports a concatenation of known bits as unknown.
     task automatic sample();
         for (int start = 0; start < STARTS; start++) begin
             if (rst_n[start] === 1'b0)
                 armed[start] = 1'b1;
             if (armed[start]) begin
                 samples++;
-                if ($isunknown(hs_on[start])) begin
+                if ($isunknown(hs_on[start]) || $isunknown(run[start])) begin
                     if (unknown[start] == 0)
-                        $display("reset: FAIL hs_on of start '%s' is %b at %0.3f ns", names[start], hs_on[start], $realtime);
+                        $display("reset: FAIL hs_on and run of start '%s' are %b and %b at %0.3f ns", names[start],
+                            hs_on[start], run[start], $realtime);
                     unknown[start]++;
                     unknown_outputs++;
                 end
@@ -130,7 +134,7 @@ module logic_reset_tb;
     endtask
 
     // Sample on both clk edges and on every change
-    always @(clk or stopped_clk or unknown_clk or hs_on or rst_n)
+    always @(clk or stopped_clk or unknown_clk or hs_on or run or rst_n)
         #(0.1) sample();
 
     initial begin

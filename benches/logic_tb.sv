@@ -10,6 +10,7 @@ module logic_tb;
     logic cmp_trip;
     logic done;
     logic hs_on;
+    logic run;
 
     pwm_logic_stimulus stimulus (.*);
 

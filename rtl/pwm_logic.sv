@@ -7,7 +7,8 @@ module pwm_logic (
     input  logic osc_on,
     input  logic osc_max,
     input  logic cmp_trip,
-    output logic hs_on
+    output logic hs_on,
+    output logic run
 );
 
     localparam int BLANK_CYCLES = 8;
@@ -90,6 +91,16 @@ module pwm_logic (
             hs_on <= 1'b0;
         else
             hs_on <= clock_good;
+    end
+
+    // Release the soft-start while the logic switches
+    // run falls at the first set edge that clk can no longer time, so the soft-start
+    // follows FB while the switch is held off and ramps again once clk is back.
+    always_ff @(posedge osc_on or posedge monitor_clear) begin
+        if (monitor_clear)
+            run <= 1'b0;
+        else
+            run <= clock_good;
     end
 
 endmodule
