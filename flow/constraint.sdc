@@ -40,9 +40,14 @@ set_max_delay 2.0 -from [get_ports {cmp_trip osc_max rst_n}]
 # Set edge to the level shifter
 set_max_delay 2.0 -to [get_ports hs_on]
 
+# Soft-start release
+# run changes at most once a period and feeds a gate on VIN that switches in tens of
+# nanoseconds, so a loose bound is enough.
+set_max_delay 20.0 -to [get_ports run]
+
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
-set_load 0.01 [get_ports hs_on]
+set_load 0.01 [get_ports {hs_on run}]
 
 # Timing derate, 5% both ways
 set_timing_derate -early 0.95
