@@ -7,10 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
 CORNER_BENCHES := loop loop_offset model iq sense_dc sense_step sense_loop osc osc_ref slope startup soft_start \
-    stage slope_sum_dc pwm_comp_delay err_amp_ac err_amp_slew ron_ref ron_ref_loop
+    stage slope_sum_dc pwm_comp_delay err_amp_ac err_amp_slew err_amp_blend ron_ref ron_ref_loop
 CROSSINGS := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 CROSSING_BENCHES := startup sense_dc sense_step osc slope_sum_dc pwm_comp_delay err_amp_ac err_amp_slew ron_ref ron_ref_loop \
-    stage soft_start
+    stage soft_start err_amp_blend
 
 .PHONY: all build netlist rtl typical corners crossings mismatch loadstep disturbance plots layout extract model \
     model-loop logic check signoff test clean

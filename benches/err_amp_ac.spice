@@ -24,13 +24,27 @@ XLIM1 vin ilim1 ilim_load
 VREF ref_src 0 0.808
 RREF ref_src ref 1k
 
+* Hold SS from 1.6 V through 100 kohm, as the soft-start's capacitor leaves it in regulation
+VSS ss_src 0 1.6
+RSS ss_src ss 100k
+
 * Hold COMP at 1.0 V with a source that also reads its current, and supply
 * the amplifier through its own ammeter
 VSUP vin vin_ea 0
-X1 vin_ea 0 ib1 itail1 fb1 ref comp1 err_amp
+X1 vin_ea 0 ib1 itail1 fb1 ref ss comp1 err_amp
 VFB1 fb1_src 0 dc 0.808 ac 1
 RFB1 fb1_src fb1 1k
 VCOMP1 comp1 0 dc 1.0 ac 0
+
+* Second amplifier with its own bias, FB and SS from one 0.4 V source and COMP
+* free with its network, as at the start while RUN is low
+XBIAS2 vin 0 vin vin vin vin ib2 rr2 vin bias
+XRR2 vin 0 rr2 trim0 trim1 trim2 trim3 itail2 ilim2 ron_ref
+XLIM2 vin ilim2 ilim_load
+X2 vin 0 ib2 itail2 fb2 ref ss2 comp2 err_amp
+VFOLLOW follow_src 0 0.4
+RFB2 follow_src fb2 445k
+RSS2 follow_src ss2 100k
 
 .control
 op
@@ -38,6 +52,8 @@ let comp_current = i(VCOMP1)
 set comp_current = "$&comp_current"
 let supply_ua = i(VSUP) * 1e6
 echo "supply_ua = $&supply_ua"
+let follow_comp_v = v(comp2)
+echo "follow_comp_v = $&follow_comp_v"
 
 * Measure gm at 1 kHz, where the held output shorts the network
 ac dec 1 1e3 1e3

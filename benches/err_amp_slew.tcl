@@ -9,19 +9,22 @@ lassign [spicerun::inputs] header netlist folder
 # ITAIL, and with it the boost into COMP, scales with the trim code.
 set code [trim::for_corner $folder err_amp_slew]
 
-# Supplies and one amplifier with its own bias and switch replica
+# Supplies, SS held above REF as in regulation, and one amplifier with its own
+# bias and switch replica
 set sources {
 vin vin 0 {vdd}
 vlogic vdd18 0 {vdd18}
 vreference ref_source 0 0.808
 rreference ref_source ref 1k
+vsoft ss_source 0 1.6
+rsoft ss_source ss 100k
 }
 proc amplifier {name fb comp} {
     string map [list @N@ $name @FB@ $fb @COMP@ $comp] {
 xbias_@N@ vin 0 vin vin vin ib_cmp_@N@ ib_@N@ ib_rr_@N@ vin bias
 xrr_@N@ vin 0 ib_rr_@N@ trim0 trim1 trim2 trim3 itail_@N@ ilim_@N@ ron_ref
 xlim_@N@ ilim_@N@ ilim_@N@ vin vin sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
-xamp_@N@ vin 0 ib_@N@ itail_@N@ @FB@ ref @COMP@ err_amp
+xamp_@N@ vin 0 ib_@N@ itail_@N@ @FB@ ref ss @COMP@ err_amp
 }
 }
 

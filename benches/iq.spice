@@ -30,7 +30,7 @@ rt2 trim2 0 10k
 rt3 log trim3 10k
 
 * Switch command loaded as the level shifter input
-xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
+xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp ss diopcm
 chs hs_on 0 20f
 
 .control

@@ -37,10 +37,11 @@ puts [format "loadstep: from COMP %.4f V and VOUT %.4f V, step at %s us of %s us
           $step_us $stop_us]
 set data [file join $folder loadstep.txt]
 set commands [join [list \
+    {*}[loopdeck::ss_hold] \
     ".include \"$idle\"" \
     ".options method=gear" \
-    [format ".ic v(out)=%.5f v(xout.cesr)=0 v(comp)=%.5f v(xdut.xea.nz)=%.5f v(fb)=%.5f" \
-         $vout_start $comp_start $cz_start $fb_start] \
+    [format ".ic v(out)=%.5f v(xout.cesr)=0 v(comp)=%.5f v(xdut.xea.nz)=%.5f v(fb)=%.5f v(ss)=%.3f" \
+         $vout_start $comp_start $cz_start $fb_start $loopdeck::ss_preset] \
     "rstep out dstep 12" \
     "xswitch dstep gstep 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20000 nf=400" \
     "+ ad=2900 as=2914.5 pd=20116 ps=20216.58" \
@@ -49,7 +50,10 @@ set commands [join [list \
     ".control" \
     $loopdeck::trtol \
     "save v(out) v(comp) v(hs_on) l.xout.lout#branch v(dstep)" \
+    "stop when v(hs_on) > 0.9" \
     "tran 5n ${stop_us}u uic" \
+    "alter rss_hold = 1e12" \
+    "resume" \
     "wrdata [file join $folder loadstep.txt] v(out) l.xout.lout#branch v(comp) v(hs_on) v(dstep)" \
     ".endc"] \n]
 spicerun::run $folder loadstep [loopdeck::circuit $root $core $code \

@@ -153,7 +153,7 @@ rfb fb_source fb 1k
 vcomp comp 0 dc 1.0 ac 0
 xrr vin 0 ib_rr trim0 trim1 trim2 trim3 itail ilim ron_ref
 xload_ilim vin ilim model_bias_input
-xea vin 0 ib_ea itail fb ref comp err_amp
+xea vin 0 ib_ea itail fb ref vin comp err_amp
 vsum_hold sum_source 0 0.5
 rsum_hold sum_source vsum 1k
 xcmp vin 0 vdd18 ib_cmp vsum comp trip pwm_comp

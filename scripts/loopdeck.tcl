@@ -37,6 +37,9 @@ namespace eval loopdeck {
 
     # Offset run: SNSP raised by 4 mV, a sense offset of -4 mV that lifts COMP by about 0.1 V
     variable offset_v 0.004
+
+    # Soft-start preset of every regulation run, past REF + 0.6 V, where its input device is off
+    variable ss_preset 1.6
 }
 
 # Return the core's text with a copy of the logic's image in folder
@@ -154,7 +157,7 @@ vrst rsts 0 @RESET@
 rrst rsts rst_n 1k
 @TRIM@
 
-xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp diopcm
+xdut vin 0 vdd18 snsp snsn ref fb trim0 trim1 trim2 trim3 clk rst_n hs_on comp ss diopcm
 ven ens 0 @ENABLE@
 ren ens en 1k
 xstage hs_on en vinp vdrv vdd18 0 sw @TAP@ snsn stage
@@ -179,7 +182,8 @@ proc loopdeck::idle {root core code folder name {output il0=0.3} {options {}}} {
     set idle [file join $folder $name.ic]
     set comp_hold [expr {[dict exists $options comp_hold] ? [dict get $options comp_hold] : 0.9}]
     set holds [list "vfb_hold fb_hold 0 0.808" "rfb_hold fb_hold fb 1k" \
-                   [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k"]
+                   [format "vcomp_hold comp_hold 0 %.5f" $comp_hold] "rcomp_hold comp_hold comp 10k" \
+                   {*}[ss_hold]]
     foreach {start key margin} {"" idle_op 1.5 uic idle 2} {
         set length [dict get $loopdeck::lengths $key]
         set stop_us [expr {$length + $margin}]
@@ -253,6 +257,14 @@ proc loopdeck::written_at {path} {
     return $time
 }
 
+# The soft-start's hold at its preset, through 10 kohm
+# While the logic is in reset the soft-start follows FB with a few microamperes,
+# so the hold keeps SS within a few tens of millivolts of its preset until run rises.
+proc loopdeck::ss_hold {} {
+    variable ss_preset
+    return [list [format "vss_hold ss_hold 0 %.3f" $ss_preset] "rss_hold ss_hold ss 10k"]
+}
+
 # Return a run from the idle state with the preset output, inductor and COMP
 # The stage stays enabled from the idle on, so with the logic in reset the low
 # side already conducts when the run starts, as in an off-time, and SW keeps the
@@ -286,20 +298,26 @@ proc loopdeck::run_body {root core code idle folder name vout comp stop_us saves
         error "loop: the count of held turn-ons is no count: $hold"
     }
     set run [list "tran 5n ${stop_us}u uic"]
-    set holds {}
-    if {$hold > 0} {
+    set holds [ss_hold]
+    if {$hold == 0} {
+        if {"v(hs_on)" ni $saves} {
+            lappend saves v(hs_on)
+        }
+        set run [list "stop when v(hs_on) > 0.9" [lindex $run 0] "alter rss_hold = 1e12" "delete all" \
+                     {*}[spicerun::onward [expr {$stop_us * 1e-6}] 0]]
+    } else {
         # The breakpoints on hs_on read it from the saved vectors
         if {"v(hs_on)" ni $saves} {
             lappend saves v(hs_on)
         }
-        set holds [list [format "vout_hold out_hold 0 %.6f" $vout] "rout_hold out_hold out 10m" \
-                       [format "vcomp_hold comp_hold 0 %.6f" $comp] "rcomp_hold comp_hold comp 10k"]
+        lappend holds [format "vout_hold out_hold 0 %.6f" $vout] "rout_hold out_hold out 10m" \
+                       [format "vcomp_hold comp_hold 0 %.6f" $comp] "rcomp_hold comp_hold comp 10k"
         set run [list "stop when v(hs_on) > 0.9" [lindex $run 0]]
         for {set count 1} {$count < $hold} {incr count} {
             lappend run "delete all" "stop when v(hs_on) < 0.9" "resume" "delete all" "stop when v(hs_on) > 0.9" "resume"
         }
         set hold_us [expr {[dict exists $options hold_us] ? [dict get $options hold_us] : 0}]
-        lappend run "alter rout_hold = 1e12" "alter rcomp_hold = 1e12" "delete all" \
+        lappend run "alter rout_hold = 1e12" "alter rcomp_hold = 1e12" "alter rss_hold = 1e12" "delete all" \
             "let opened = time\[length(time) - 1\] * 1e6" "echo \"loop: holds opened at \$&opened us\"" \
             {*}[spicerun::onward [expr {$stop_us * 1e-6}] [expr {$hold_us * 1e-6}]]
     }
@@ -307,7 +325,8 @@ proc loopdeck::run_body {root core code idle folder name vout comp stop_us saves
         {*}$holds \
         ".include \"$idle\"" \
         ".options method=gear" \
-        [string trimright ".ic v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz $more"] \
+        [string trimright [format ".ic v(out)=$vout v(xout.cesr)=0 v(comp)=$comp v(xdut.xea.nz)=$cz v(ss)=%.3f $more" \
+                               $loopdeck::ss_preset]] \
         ".control" \
         $loopdeck::trtol \
         "save $saves" \

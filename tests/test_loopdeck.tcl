@@ -88,14 +88,23 @@ case hold_two_turn_ons {
           && [llength [lsearch -all $lines {stop when v(hs_on) > 0.9}]] == 2
           && [llength [lsearch -all $lines {stop when v(hs_on) < 0.9}]] == 1
           && $opened > $tran && [lindex $lines [expr {$opened + 1}]] eq "alter rcomp_hold = 1e12"
+          && [lindex $lines [expr {$opened + 2}]] eq "alter rss_hold = 1e12"
+          && [lsearch $lines {vss_hold ss_hold 0 1.600}] >= 0 && [lsearch $lines {rss_hold ss_hold ss 10k}] >= 0
           && [lsearch $lines {stop when time > 2.4u}] > $opened
           && [lsearch $lines {vout_hold out_hold 0 1.790000}] >= 0 && [lsearch $lines {rout_hold out_hold out 10m}] >= 0
           && [lsearch $lines {vcomp_hold comp_hold 0 0.880000}] >= 0 && [lsearch $lines {save v(out) v(hs_on)}] >= 0}
 }
+# Without held turn-ons only SS is held, and it goes at the first turn-on
 case hold_none_by_default {
     set text [loopdeck::run_body /root "" 8 idle.ic /run loop_low 1.854 0.3 65 {v(out)} {v(out)}]
-    expr {![string match *hold* $text] && ![string match {*stop when v(hs_on)*} $text]
-          && [regexp -line {^tran 5n 65u uic$} $text] && [regexp {\n\.control\nset xtrtol=7\n} $text]}
+    set lines [split $text \n]
+    set tran [lsearch $lines {tran 5n 65u uic}]
+    expr {![string match *vout_hold* $text] && ![string match *comp_hold* $text]
+          && [lindex $lines [expr {$tran - 1}]] eq "stop when v(hs_on) > 0.9"
+          && [lindex $lines [expr {$tran + 1}]] eq "alter rss_hold = 1e12"
+          && [llength [lsearch -all $lines {stop when v(hs_on) > 0.9}]] == 1
+          && [lsearch $lines {rss_hold ss_hold ss 10k}] >= 0 && [regexp -line {^\.ic .* v\(ss\)=1\.600$} $text]
+          && [regexp {\n\.control\nset xtrtol=7\n} $text]}
 }
 case_fails hold_garbled {held_body two} {no count}
 case_fails hold_negative {held_body -1} {no count}
