@@ -42,7 +42,7 @@ X2 vin 0 ib2 itail2 fb2 ref ss2 comp2 err_amp
 * Ramp SS from under FB's range to past its held level
 * A .dc sweep costs a fresh operating point with gmin stepping at each level, about a
 * second each. The loop follows SS slowly at low levels: at 2.5 mV/us FB lagged 3.2 mV
-* behind the .dc point at SS = 0.5 V (tt), and at 0.25 mV/us 0.3 mV.
+* behind the .dc point at SS = 0.5 V (tt), and at 0.25 mV/us 0.34 mV.
 tran 1u 4690u 10u
 let ss_level = v(ss)
 setscale ss_level

@@ -505,3 +505,30 @@ disturbance` on 0594b86, with the held start, ran through the whole 62 us with V
 ending at 1.8007 V, and an earlier run of the same bench, whose commit was not recorded, had also run through. Since the
 review the stage's NANDs gained 5 fF on their stacked node and the stage stays enabled from the idle; which change
 removed the stop, if either did, is not known, because the failing deck was not kept.
+
+Soft-start: a charging current from IB spread past the window
+--------------------------------------------------------------
+
+The first soft-start cut its charging current from IB with mirrors. Centred, it took SS to REF in 113 to 259 us at the
+four corners, but 79.5 us at ss_hot with low passives and 84 us at ff with 125 C and 3.0 V, under the 100 us minimum,
+because IB goes as 1/(mu R^2) and the spread over the crossings reached 3.3 times against a window of 3. The current is
+now REF over a res_high_po string (about 57 nA into 10.5 pF), so the time goes as R C alone, and the four corners and
+the five crossings lie between 126.5 and 240 us.
+
+Error amplifier: the SS device in triode at ss_hot
+--------------------------------------------------
+
+The SS input was first a W 400 device on the REF side's drain. With FB = SS = 0.2 V at ss_hot that drain sat at 0.97 V
+and the tail at 0.99 V, both input devices were in deep triode, the intended 2:1 weight fell to 1.12, and COMP rose to
+0.51 V instead of resting at its lower clamp. A weight of 2 in saturation also left FB up to 52 mV under SS, because
+the thick-oxide slope factor is about 1.9. The SS device is now the size of the FB device on its own low-voltage diode,
+mirrored 3:4 into COMP, so FB follows 15 to 20 mV under SS and COMP rests at 0.40 to 0.43 V with FB = SS at every
+corner.
+
+Error amplifier: the blend sweep cost minutes
+---------------------------------------------
+
+The blend bench first swept SS with .dc in 5 mV steps. Under the kit's HSPICE mode every point is a fresh operating
+point with gmin stepping, and the sweep took 3 to 6 CPU-minutes a corner, which the model bench would pay again. A
+ramp at 2.5 mV/us took 16 s but left FB 3.2 mV behind its static level at SS = 0.5 V (tt), because the loop follows
+SS slowly at low levels. The bench now ramps at 0.25 mV/us, where FB read 0.34 mV under the .dc point at tt, in about 15 s.
