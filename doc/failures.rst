@@ -531,4 +531,5 @@ Error amplifier: the blend sweep cost minutes
 The blend bench first swept SS with .dc in 5 mV steps. Under the kit's HSPICE mode every point is a fresh operating
 point with gmin stepping, and the sweep took 3 to 6 CPU-minutes a corner, which the model bench would pay again. A
 ramp at 2.5 mV/us took 16 s but left FB 3.2 mV behind its static level at SS = 0.5 V (tt), because the loop follows
-SS slowly at low levels. The bench now ramps at 0.25 mV/us, where FB read 0.34 mV under the .dc point at tt, in about 15 s.
+SS slowly at low levels. The bench now ramps at 0.25 mV/us, where FB read 0.34 mV under the .dc point at tt, in about
+15 s.
