@@ -53,6 +53,7 @@ set commands [join [list \
     "stop when v(hs_on) > 0.9" \
     "tran 5n ${stop_us}u uic" \
     "alter rss_hold = 1e12" \
+    "delete all" \
     "resume" \
     "wrdata [file join $folder loadstep.txt] v(out) l.xout.lout#branch v(comp) v(hs_on) v(dstep)" \
     ".endc"] \n]
