@@ -43,7 +43,9 @@ Ports
      - Kelvin tap at the high-side switch source
    * - SNSN
      - input
-     - Sense node driven by the 1:1000 sense rows, at VIN while the switch is off
+     - Sense node driven by the 1:1000 sense rows, at VIN while the switch is off. The sense offset is taken at the
+       SNSP and SNSN pins. SNSN also sinks the pair's bias current through your sense row, whose on-resistance (1000
+       times the switch's) adds its drop to the offset at the switch
    * - REF
      - input
      - 0.808 V reference for the error amplifier and the oscillator's V-to-I converter
@@ -76,10 +78,10 @@ Blocks
      - Constant-gm reference with a res_high_po resistor and a start-up branch, sinking 5 uA from each block
    * - sense_amp
      - Common-gate PMOS pair, one source on SNSP through R4 and one on SNSN through a resistor matched to R4, so the
-       bias drops cancel. A PMOS sink holds the two sources equal and feeds the signal current into R3, and a PMOS
-       follower in its own n-well buffers it (VSNS). A replica follower on a replica of R3 gives VSNR, and it also
-       cancels a standing current that keeps the loop conducting at zero input. The gain is R3/R4 = 25. The block
-       is drawn (doc/layout.rst), and the benches simulate its extracted layout.
+       bias drops cancel inside the amplifier. A PMOS sink holds the two sources equal and feeds the signal current
+       into R3, and a PMOS follower in its own n-well buffers it (VSNS). A replica follower on a replica of R3 gives
+       VSNR, and it also cancels a standing current that keeps the loop conducting at zero input. The gain is R3/R4 =
+       25. The block is drawn (doc/layout.rst), and the benches simulate its extracted layout.
    * - osc
      - V-to-I converter (IREF = REF/RREF), an untrimmed string for UH = 1.25 REF and UL = 0.085 UH, a 4-bit trimmed
        charging current into C1, comparators at UL and UH sized for matching, and a level-sensitive discharge that
@@ -157,10 +159,11 @@ The plots are drawn by ``make plots`` (scripts/plots.tcl, gnuplot) from the wrda
 at tt through ``signoff sim signoff/diopcm.toml BENCH --corner tt --samples 0 --out build/plots/BENCH -j 1``. Each
 caption names its bench. The sense and oscillator plots come from runs at tt of the IP of commit 396cd31, whose sense
 amplifier and oscillator are unchanged since. The loop plot comes from the loop bench's tt run in the clean-clone CI run
-of 0594b86, and the load-step plot from ``make loadstep`` at tt on 0594b86, with the model's step at tt from the model
-bench of that CI run. They were drawn with ``tclsh scripts/plots.tcl -reuse -only loop,loadstep -model
-build/plots/model_step.txt`` after copying those run folders under build/plots, where the model's file holds time and
-VOUT of the model bench's load step (columns 1 and 8 of model_load_step.txt).
+of 0594b86, drawn by ``tclsh scripts/plots.tcl -reuse`` from a copy of that run folder under build/plots. The
+load-step plot comes from ``make loadstep`` at tt on 86c6b6d, with the model's step at tt from the model bench of the
+clean-clone CI run of 86c6b6d, drawn with ``tclsh scripts/plots.tcl -reuse -only loadstep -model
+build/plots/model_step.txt`` after copying the bench's run folder under build/plots, where the model's file holds time
+and VOUT of the model bench's load step (columns 1 and 8 of model_load_step.txt).
 
 .. figure:: sense_transfer.png
 
@@ -182,8 +185,8 @@ VOUT of the model bench's load step (columns 1 and 8 of model_load_step.txt).
 
 .. figure:: loadstep.png
 
-   Load step from 150 to 300 mA at tt and VIN = 5.0 V, from the loadstep bench (``make loadstep``), the run of the
-   load-step table below, with the model's step at tt shifted onto the same time.
+   Load step from 150 to 300 mA at tt and VIN = 5.0 V, from the loadstep bench (``make loadstep``), the run with the
+   step at 30 us in the load-step tables below, with the model's step at tt shifted onto the same time.
 
 .. figure:: sense_amp_layout.png
 
@@ -201,7 +204,12 @@ the time from the step until VOUT enters a band of 2% of its final value for the
 the mean over the last 10 us of the run. The bench refuses a run whose VOUT moved by more than 5 mV between the halves
 of the 10 us before the step, and one whose final value still moves by more than a twentieth of the band.
 
-.. list-table:: Load step from 150 to 300 mA
+The undershoot depends on where in the switching cycle the step falls. Each transistor column of the first table gives
+the largest undershoot and the longest recovery of the runs in the second, whose steps lie about a quarter period apart
+(250 ns at tt, where the period is 1003 ns, and 270 ns at ss_hot, where it is 1067 ns), with one more at ss_hot 129 ns
+after HS_ON rises. A step between two of them may undershoot somewhat more than the table gives.
+
+.. list-table:: Load step from 150 to 300 mA, worst of the step times below
    :header-rows: 1
 
    * - Figure
@@ -210,27 +218,99 @@ of the 10 us before the step, and one whose final value still moves by more than
      - ss_hot, 3.0 V, transistors
      - ss_hot, 3.0 V, model
    * - Undershoot (mV)
-     - 137.9
-     - 112.0
-     - 112.6
-     - 100.5
+     - 143.9
+     - 113.3
+     - 131.9
+     - 100.8
    * - Recovery to within 2% (us)
-     - 12.6
-     - 12.6
+     - 12.9
+     - 12.5
      - 14.3
      - 15.4
 
-The transistor columns come from ``make loadstep`` and ``make loadstep CORNER=ss_hot`` on the circuit and benches of
-commit 0594b86, which trimmed the oscillator to codes 7 and 13. The model's columns come from the model bench's own step
-in the signoff run that the results below name (commit 0594b86), made with the load's resistance and 100 ns edges after
-the model had settled at 150 mA, and measured by the same procedure (scripts/loadstep.tcl). The model's undershoot is
-smaller by a fifth at tt and a tenth at ss_hot, and at tt the transistors overshoot to about 1.84 V some 5 us after the
-step, where the model stays below 1.8 V (figure above). The model's load switches with 100 ns edges, while the bench's
-switch adds about 0.2 ohm and follows its gate through 100 ohm; the overshoot points at the boost into COMP, which the
-model takes from static tables, and the difference was not traced further. The specification's row holds the model's
-recovery within 20 us as a stretch goal, and the results below give it at every corner. A VIN step from 5.5 to 4.5 V
-and back, with 1 us edges and 20 us apart, at ff_cold (``make disturbance`` on 0594b86, outside CI) moved VOUT by
--61.8 mV and +87.8 mV, and VOUT ended at 1.8007 V.
+.. list-table:: Transistor load steps by the step's time in the switching cycle
+   :header-rows: 1
+
+   * - Corner
+     - Step at (us)
+     - Where in the cycle
+     - Undershoot (mV)
+     - Recovery (us)
+     - Highest VOUT after the step (V)
+   * - tt
+     - 30.000
+     - 213 ns before HS_ON rises
+     - 137.9
+     - 12.64
+     - 1.846
+   * - tt
+     - 30.250
+     - 37 ns after HS_ON rises
+     - 131.0
+     - 12.39
+     - 1.814
+   * - tt
+     - 30.500
+     - 287 ns after HS_ON rises
+     - 122.3
+     - 12.13
+     - 1.808
+   * - tt
+     - 30.750
+     - 120 ns after HS_ON falls
+     - 143.9
+     - 12.86
+     - 1.871
+   * - ss_hot
+     - 30.000
+     - 18 ns before HS_ON rises
+     - 112.5
+     - 14.31
+     - 1.804
+   * - ss_hot
+     - 30.147
+     - 129 ns after HS_ON rises
+     - 131.9
+     - 13.28
+     - 1.804
+   * - ss_hot
+     - 30.270
+     - 252 ns after HS_ON rises
+     - 129.0
+     - 13.21
+     - 1.804
+   * - ss_hot
+     - 30.540
+     - 522 ns after HS_ON rises
+     - 123.9
+     - 12.91
+     - 1.804
+   * - ss_hot
+     - 30.810
+     - 54 ns after HS_ON falls
+     - 118.9
+     - 13.66
+     - 1.804
+
+Every transistor figure comes from ``make loadstep`` (tt) and ``make loadstep CORNER=ss_hot`` on commit 86c6b6d, which
+trimmed the oscillator to codes 7 and 13: the runs at 30 us on the commit as it is, and each other on a copy whose
+loadstep_before in scripts/loopdeck.tcl was set to the step time. Where the step falls was read from each run's
+loadstep.txt, at HS_ON's 0.9 V crossings; the highest VOUT is the largest sample after the step in the same file. At
+ss_hot the step just before HS_ON rises gave the smallest undershoot, and one early in the on-time the largest. At tt
+the largest came with the step early in the off-time, and in three of the four runs the transistors overshoot to 1.81 to
+1.87 V some 5 us after the step.
+
+The model's columns come from the model bench's own step in the signoff run that the results below name (commit
+86c6b6d), made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured by the
+same procedure (scripts/loadstep.tcl); each is one step time. Against the largest transistor undershoot, the model's is
+smaller by a fifth at tt and a quarter at ss_hot. Its recovery lies within the transistors' 12.1 to 12.9 us at tt and is
+1.1 us longer than their longest at ss_hot. Where the transistors overshoot at tt, the model stays under 1.81 V (figure
+above). The model's load switches with 100 ns edges, while the bench's switch adds about 0.2 ohm and follows its gate
+through 100 ohm; the overshoot points at the boost into COMP, which the model takes from static tables, and the
+difference was not traced further. The specification's row holds the model's recovery within 20 us as a stretch goal,
+and the results below give it at every corner. A VIN step from 5.5 to 4.5 V and back, with 1 us edges and 20 us apart,
+at ff_cold (``make disturbance`` on 0594b86, outside CI) moved VOUT by -61.8 mV and +87.8 mV, and VOUT ended at 1.8007
+V.
 
 Performance
 -----------
@@ -733,8 +813,8 @@ with f = I1/(C1 UH) and D = 1 - UL/UH (section 1.4) are kept. The following chan
 
 - The NJFETs and the Zener clamp of the high-voltage regulator are removed, because 5 V thick-oxide devices carry the
   VIN side directly.
-- The NPN input of the sense amplifier is replaced by a common-gate PMOS pair, whose bias drops cancel in a resistor
-  matched to R4.
+- The NPN input of the sense amplifier is replaced by a common-gate PMOS pair, whose bias drops cancel inside the
+  amplifier in a resistor matched to R4.
 - The ring-gate layout of the original is dropped. The sense amplifier is drawn as common-centroid arrays of the kit's
   devices (doc/layout.rst), and no total-dose hardness is claimed.
 - The frequency is raised from 420 kHz to 1 MHz, so that the inductor can be smaller (4.7 uH).

@@ -271,6 +271,12 @@ and P4 belong to the current limit and the hiccup, which are not built yet.
        model's settled cycle with VOUT and COMP held through the logic's held first period, and every length comes
        from the settling that the runs showed with the faster loop.
      - .ci/run's printed wall time, and its whole-circuit time (scripts/wholetime.tcl, which fails CI above 600 us)
+   * - G8
+     - moderate
+     - Load-step figures held for one step time; other times undershot up to a sixth more. make loadstep stopped at
+       the first pulse.
+     - Stop deleted before resuming; nine step times tabled.
+     - make loadstep, tt and ss_hot
    * - P1
      - serious
      - A single replica finger drops only 1.3 to 3.2 mV at 20 uA, so a converter offset near 1 mV sets ITAIL.
