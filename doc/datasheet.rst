@@ -300,17 +300,18 @@ ss_hot the step just before HS_ON rises gave the smallest undershoot, and one ea
 the largest came with the step early in the off-time, and in three of the four runs the transistors overshoot to 1.81 to
 1.87 V some 5 us after the step.
 
-The model's columns come from the model bench's own step in the signoff run that the results below name (commit
-86c6b6d), made with the load's resistance and 100 ns edges after the model had settled at 150 mA, and measured by the
-same procedure (scripts/loadstep.tcl); each is one step time. Against the largest transistor undershoot, the model's is
-smaller by a fifth at tt and a quarter at ss_hot. Its recovery lies within the transistors' 12.1 to 12.9 us at tt and is
-1.1 us longer than their longest at ss_hot. Where the transistors overshoot at tt, the model stays under 1.81 V (figure
-above). The model's load switches with 100 ns edges, while the bench's switch adds about 0.2 ohm and follows its gate
-through 100 ohm; the overshoot points at the boost into COMP, which the model takes from static tables, and the
-difference was not traced further. The specification's row holds the model's recovery within 20 us as a stretch goal,
-and the results below give it at every corner. A VIN step from 5.5 to 4.5 V and back, with 1 us edges and 20 us apart,
-at ff_cold (``make disturbance`` on 0594b86, outside CI) moved VOUT by -61.8 mV and +87.8 mV, and VOUT ended at 1.8007
-V.
+The model's columns come from the model bench's own step, made with the load's resistance and 100 ns edges after the
+model had settled at 150 mA and measured by the same procedure (scripts/loadstep.tcl), in the .ci/run of a clean clone
+of 86c6b6d. That bench ran to its end; the run's signoff ended in SIGNOFF FAIL because the loop bench outlasted
+signoff's 30 minutes on the development machine. Each model column is one step time. Against the largest transistor
+undershoot, the model's is smaller by a fifth at tt and a quarter at ss_hot. Its recovery lies within the transistors'
+12.1 to 12.9 us at tt and is 1.1 us longer than their longest at ss_hot. Where the transistors overshoot at tt, the
+model stays under 1.81 V (figure above). The model's load switches with 100 ns edges, while the bench's switch adds
+about 0.2 ohm and follows its gate through 100 ohm; the overshoot points at the boost into COMP, which the model takes
+from static tables, and the difference was not traced further. The specification's row holds the model's recovery within
+20 us as a stretch goal, and the results below give it at every corner. A VIN step from 5.5 to 4.5 V and back, with 1 us
+edges and 20 us apart, at ff_cold (``make disturbance`` on 0594b86, outside CI) moved VOUT by -61.8 mV and +87.8 mV, and
+VOUT ended at 1.8007 V.
 
 Performance
 -----------
